@@ -1,0 +1,34 @@
+* Rawtick pick: ring frequency against VCTRL over temperature
+.lib @LIB@ tt
+.include @ROOT@/build/xschem/rawtick_core.spice
+.temp @TEMP@
+
+vreg vreg 0 1.5
+vthrm vthrm 0 2.3
+vctrl vctrl 0 0.3
+xcore vreg vthrm vps vctrl 0 ring rawtick_core
+
+* estimated load of the shifter's input inverter
+xloadp out ring vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.35
+xloadn out ring 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.35
+
+.ic v(xcore.n1)=0 v(xcore.n2)=1.5
+
+.control
+set num_threads=1
+foreach control @VCTRL@
+  alter vctrl dc = $control
+  tran 0.2n 1.6u
+  meas tran high max v(ring) from=0.8u to=1.6u
+  meas tran low min v(ring) from=0.8u to=1.6u
+  let middle = (high + low) / 2
+  meas tran first when v(ring)=middle rise=1 from=0.8u
+  meas tran last when v(ring)=middle rise=11 from=0.8u
+  if length(last) > 0
+    let frequency = 10 / (last - first)
+    echo pick ring @TEMP@ $control $&frequency
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,220 @@
+# Resistor picking for the compensation chain
+
+package require Tcl 8.6
+
+namespace eval pick {
+    variable temperatures {-40 -15 10 27 60 90 125}
+    variable vreg 1.5
+    variable target 25e6
+
+    # fixed part of the chain
+    variable opamp_gain 1.2
+    variable tap_ratio 0.98
+    variable divider_total 341.0
+    variable string_total 639.0
+    variable opamp_input 278.0
+
+    # sweep grid
+    variable thermal_range {1.0 3.0 0.01}
+    variable offset_range {0.0 2.0 0.005}
+}
+
+# Linear interpolation, xs rising
+proc pick::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "interpolate: need two or more points, got [llength $xs] and [llength $ys]"
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "interpolate: $x outside [lindex $xs 0] .. [lindex $xs end]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]
+        set x1 [lindex $xs $i]
+        if {$x1 <= $x0} { error "interpolate: x not rising at $x1" }
+        if {$x <= $x1} {
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# VCTRL that gives the target frequency, and the sensitivity there.
+# The ring slows as VCTRL rises, so we interpolate ln f against VCTRL and
+# return the sensitivity as -(df/f)/dVCTRL in %/mV (positive for this ring).
+proc pick::crossing {controls frequencies target} {
+    if {[llength $controls] < 2 || [llength $controls] != [llength $frequencies]} {
+        error "crossing: need two or more (VCTRL, f) pairs"
+    }
+    set pairs {}
+    foreach control $controls frequency $frequencies {
+        if {![string is double -strict $control] || ![string is double -strict $frequency] || $frequency <= 0} {
+            error "crossing: bad point ($control, $frequency)"
+        }
+        lappend pairs [list $control $frequency]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set logtarget [expr {log($target)}]
+    for {set i 1} {$i < [llength $pairs]} {incr i} {
+        lassign [lindex $pairs [expr {$i - 1}]] v0 f0
+        lassign [lindex $pairs $i] v1 f1
+        if {$v1 == $v0} { error "crossing: repeated VCTRL $v0" }
+        set l0 [expr {log($f0)}]
+        set l1 [expr {log($f1)}]
+        if {($l0 - $logtarget) * ($l1 - $logtarget) <= 0 && $l0 != $l1} {
+            set control [expr {$v0 + ($v1 - $v0) * ($logtarget - $l0) / ($l1 - $l0)}]
+            set sensitivity [expr {-($l1 - $l0) / ($v1 - $v0) * 100.0 / 1000.0}]
+            return [list $control $sensitivity]
+        }
+    }
+    error "crossing: [format %g $target] Hz not bracketed by the runs"
+}
+
+# Largest |value|, first one on a tie; returns {index value}
+proc pick::worst {values} {
+    if {[llength $values] == 0} { error "worst: no values" }
+    set index -1
+    set largest -1
+    set i 0
+    foreach value $values {
+        if {![string is double -strict $value]} { error "worst: not a number: $value" }
+        if {abs($value) > $largest} {
+            set largest [expr {abs($value)}]
+            set index $i
+        }
+        incr i
+    }
+    return [list $index [lindex $values $index]]
+}
+
+# Table: temp,veb,vctrl25,sensitivity,vps_<vthrm>...
+proc pick::read_table {path} {
+    if {![file readable $path]} { error "read_table: cannot read $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+
+    set header [split [lindex $lines 0] ,]
+    if {[lrange $header 0 3] ne {temp veb vctrl25 sensitivity}} {
+        error "read_table: $path: unexpected header [lrange $header 0 3]"
+    }
+    set sweep {}
+    foreach column [lrange $header 4 end] {
+        if {![regexp {^vps_([0-9.]+)$} $column -> vthrm]} {
+            error "read_table: $path: bad column $column"
+        }
+        lappend sweep $vthrm
+    }
+    if {[llength $sweep] < 2} { error "read_table: $path: no sensor sweep" }
+
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $header]} {
+            error "read_table: $path: row has [llength $cells] cells, header [llength $header]: $line"
+        }
+        foreach cell $cells {
+            if {![string is double -strict $cell]} { error "read_table: $path: not a number: $cell" }
+        }
+        lassign $cells temp veb vctrl sensitivity
+        lappend rows [dict create temp $temp veb $veb vctrl25 $vctrl sensitivity $sensitivity \
+            vthrm $sweep vps [lrange $cells 4 end]]
+    }
+    if {[llength $rows] < 2} { error "read_table: $path: fewer than two temperatures" }
+    return $rows
+}
+
+# Chain from the pnp to VCTRL.
+#   VTHRM = thermal * VEB + offset
+#   VCTRL = (1 + G) VPS(VTHRM) - G r VTHRM
+proc pick::predict {row thermal offset} {
+    variable opamp_gain
+    variable tap_ratio
+    set vthrm [expr {$thermal * [dict get $row veb] + $offset}]
+    set vps [interpolate [dict get $row vthrm] [dict get $row vps] $vthrm]
+    return [expr {(1.0 + $opamp_gain) * $vps - $opamp_gain * $tap_ratio * $vthrm}]
+}
+
+# Frequency error in % for a VCTRL, from the row's sensitivity
+proc pick::error_pct {row vctrl} {
+    set delta [expr {($vctrl - [dict get $row vctrl25]) * 1000.0}]
+    return [expr {-[dict get $row sensitivity] * $delta}]
+}
+
+proc pick::errors {rows thermal offset} {
+    set result {}
+    foreach row $rows {
+        if {[catch {predict $row $thermal $offset} vctrl]} { return {} }
+        lappend result [error_pct $row $vctrl]
+    }
+    return $result
+}
+
+# Grid sweep; the lowest worst error wins, the first point on a tie
+proc pick::sweep {rows} {
+    variable thermal_range
+    variable offset_range
+    lassign $thermal_range tfirst tlast tstep
+    lassign $offset_range ofirst olast ostep
+    set best {}
+    set bestworst Inf
+    for {set i 0} {$tfirst + $i * $tstep <= $tlast + 1e-9} {incr i} {
+        set thermal [expr {$tfirst + $i * $tstep}]
+        for {set j 0} {$ofirst + $j * $ostep <= $olast + 1e-9} {incr j} {
+            set offset [expr {$ofirst + $j * $ostep}]
+            set errors [errors $rows $thermal $offset]
+            if {$errors eq {}} continue
+            set value [expr {abs([lindex [worst $errors] 1])}]
+            if {$value < $bestworst} {
+                set bestworst $value
+                set best [list $thermal $offset]
+            }
+        }
+    }
+    if {$best eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
+    return [list {*}$best $bestworst]
+}
+
+# Lengths in um at W = 0.5 um.
+#   VCT = (1 - k) VEB + k VREG, VTHRM = g VCT
+#   thermal = g (1 - k), offset = g k VREG
+proc pick::lengths {thermal offset} {
+    variable vreg
+    variable opamp_gain
+    variable tap_ratio
+    variable divider_total
+    variable string_total
+    variable opamp_input
+    set gain [expr {$thermal + $offset / $vreg}]
+    set weight [expr {$offset / $vreg / $gain}]
+    if {$gain <= 1.0 || $weight <= 0.0 || $weight >= 1.0} {
+        error "lengths: no divider gives thermal $thermal and offset $offset"
+    }
+    set ground [expr {$string_total / $gain}]
+    set tap [expr {$string_total * (1.0 - $tap_ratio)}]
+    set feedback [expr {$string_total - $ground - $tap}]
+    if {$feedback <= 0} { error "lengths: buffer gain $gain leaves no feedback resistor" }
+    set result [dict create \
+        l_ctat_top [expr {(1.0 - $weight) * $divider_total}] \
+        l_ctat_bottom [expr {$weight * $divider_total}] \
+        l_buffer_tap $tap \
+        l_buffer_feedback $feedback \
+        l_buffer_ground $ground \
+        l_opamp_input $opamp_input \
+        l_opamp_feedback [expr {$opamp_gain * $opamp_input}]]
+    dict for {name value} $result {
+        dict set result $name [format %.2f $value]
+    }
+    return $result
+}
+
+proc pick::write_include {path lengths} {
+    set handle [open $path w]
+    puts $handle "* Generated file: written by scripts/pick_resistors.tcl from runs/pick.csv; make pick rewrites it"
+    puts $handle "* res_high_po lengths in um, all at W = 0.5 um"
+    dict for {name value} $lengths {
+        puts $handle ".param $name = $value"
+    }
+    close $handle
+}
