@@ -88,11 +88,14 @@ proc pick::worst {values} {
     return [list $index [lindex $values $index]]
 }
 
-# Table: temp,veb,vctrl25,sensitivity,vps_<vthrm>...
+# Table: temp,veb,vctrl25,sensitivity,vps_<vthrm>...; lines starting with # are skipped
 proc pick::read_table {path} {
     if {![file readable $path]} { error "read_table: cannot read $path" }
     set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
+    set lines {}
+    foreach line [split [string trim [read $handle]] \n] {
+        if {![string match #* $line]} { lappend lines $line }
+    }
     close $handle
 
     set header [split [lindex $lines 0] ,]

@@ -69,6 +69,7 @@ foreach job $pending {
 }
 
 set handle [open [file join $root runs pick.csv] w]
+puts $handle "# Generated file: written by scripts/pick_table.tcl from the decks in pick/; make pick rewrites it"
 set sweep {}
 foreach temp $pick::temperatures {
     foreach key {veb vthrm vps} {
