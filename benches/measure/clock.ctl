@@ -1,0 +1,62 @@
+* Cycle-by-cycle clock figures of v(clk)
+* Needs vectors clock_from, clock_to (s), threshold (V) and nominal (Hz).
+* Gives clock_cycles, clock_frequency (mean, Hz), clock_frequency_error and
+* clock_duty_error (largest over the cycles, %), clock_duty_worst (duty - 50 %
+* of that cycle, signed).
+.control
+let clock_cycles = 0
+let clock_frequency = 0
+let clock_frequency_error = 0
+let clock_duty_error = 0
+let clock_duty_worst = 0
+let clock_level = threshold
+let clock_start = clock_from
+let clock_stop = clock_to
+let clock_first = -1
+let clock_last = -1
+
+* first rising edge in the window
+let edge_rise = -1
+meas tran edge_rise when v(clk)=$&clock_level rise=1 from=$&clock_start
+let clock_now = edge_rise
+
+while clock_now > 0
+  let edge_next = -1
+  let edge_fall = -1
+  meas tran edge_next when v(clk)=$&clock_level rise=1 from=$&clock_now+1e-12
+  if edge_next <= clock_now
+    break
+  end
+  if edge_next > clock_stop
+    break
+  end
+  meas tran edge_fall when v(clk)=$&clock_level fall=1 from=$&clock_now
+  if edge_fall <= clock_now
+    break
+  end
+  if edge_fall >= edge_next
+    break
+  end
+
+  let period = edge_next - clock_now
+  let frequency_error = abs(1 / period / nominal - 1) * 100
+  let duty = (edge_fall - clock_now) / period * 100 - 50
+  if frequency_error > clock_frequency_error
+    let clock_frequency_error = frequency_error
+  end
+  if abs(duty) > clock_duty_error
+    let clock_duty_error = abs(duty)
+    let clock_duty_worst = duty
+  end
+  if clock_first < 0
+    let clock_first = clock_now
+  end
+  let clock_last = edge_next
+  let clock_cycles = clock_cycles + 1
+  let clock_now = edge_next
+end
+
+if clock_cycles > 0
+  let clock_frequency = clock_cycles / (clock_last - clock_first)
+end
+.endc

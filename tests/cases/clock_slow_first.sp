@@ -1,0 +1,13 @@
+* Four cycles at 1.8 V: 44 ns (duty 50 %), 40, 42, 40 ns
+vclk clk 0 pwl(0 0 10n 0 10.1n 1.8 32.1n 1.8 32.2n 0 54n 0 54.1n 1.8 74.1n 1.8 74.2n 0 94n 0 94.1n 1.8 115.1n 1.8 115.2n 0 136n 0 136.1n 1.8 156.1n 1.8 156.2n 0 176n 0 176.1n 1.8 196n 1.8 196.1n 0)
+.control
+set num_threads=1
+tran 0.01n 200n
+let clock_from = 5n
+let clock_to = 180n
+let threshold = 0.9
+let nominal = 25e6
+.endc
+.include @ROOT@/benches/measure/clock.ctl
+.include @ROOT@/tests/cases/clock_print.ctl
+.end
