@@ -49,6 +49,10 @@ test clock-slow-last {one slow cycle last is the worst} -body {
     set f [figures clock_slow_last]
     list [dict get $f cycles] [near [dict get $f frequency_error] 9.09 0.05]
 } -result {4 1}
+test clock-two-windows {the worst cycle of a later window counts} -body {
+    set f [figures clock_two_windows]
+    list [dict get $f cycles] [near [dict get $f frequency_error] 9.09 0.05] [near [dict get $f frequency] 24.59e6 0.01e6]
+} -result {4 1 1}
 test clock-flat {no edges give no cycles} -body {
     dict get [figures clock_flat] cycles
 } -result 0

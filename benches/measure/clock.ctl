@@ -1,8 +1,9 @@
 * Cycle-by-cycle clock figures of v(clk)
-* Needs vectors clock_from, clock_to (s), threshold (V) and nominal (Hz).
-* Gives clock_cycles, clock_frequency (mean, Hz), clock_frequency_error and
-* clock_duty_error (largest over the cycles, %), clock_duty_worst (duty - 50 %
-* of that cycle, signed).
+* Needs vectors clock_from and clock_to (one or more windows, s, made with
+* compose), threshold (V) and nominal (Hz).
+* Gives clock_cycles (all windows), clock_frequency (mean of the first window,
+* Hz), clock_frequency_error and clock_duty_error (largest over every cycle,
+* %), clock_duty_worst (duty - 50 % of that cycle, signed).
 .control
 let clock_cycles = 0
 let clock_frequency = 0
@@ -10,8 +11,16 @@ let clock_frequency_error = 0
 let clock_duty_error = 0
 let clock_duty_worst = 0
 let clock_level = threshold
-let clock_start = clock_from
-let clock_stop = clock_to
+let clock_window = 0
+while clock_window < length(clock_from)
+* ngspice refuses to index a vector of length one
+if length(clock_from) > 1
+  let clock_start = clock_from[clock_window]
+  let clock_stop = clock_to[clock_window]
+else
+  let clock_start = clock_from
+  let clock_stop = clock_to
+end
 let clock_first = -1
 let clock_last = -1
 
@@ -56,7 +65,9 @@ while clock_now > 0
   let clock_now = edge_next
 end
 
-if clock_cycles > 0
+if clock_window = 0 and clock_cycles > 0
   let clock_frequency = clock_cycles / (clock_last - clock_first)
+end
+let clock_window = clock_window + 1
 end
 .endc

@@ -3,8 +3,8 @@ vclk clk 0 0
 .control
 set num_threads=1
 tran 1n 200n
-let clock_from = 5n
-let clock_to = 180n
+compose clock_from values 5n
+compose clock_to values 180n
 let threshold = 0.9
 let nominal = 25e6
 .endc

@@ -3,8 +3,8 @@ vclk clk 0 pwl(0 0 10n 0 10.1n 1.8 30.1n 1.8 30.2n 0 50n 0 50.1n 1.8 71.1n 1.8 7
 .control
 set num_threads=1
 tran 0.01n 200n
-let clock_from = 5n
-let clock_to = 180n
+compose clock_from values 5n
+compose clock_to values 180n
 let threshold = 0.9
 let nominal = 25e6
 .endc
