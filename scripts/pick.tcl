@@ -9,10 +9,14 @@ namespace eval pick {
 
     # fixed part of the chain
     variable opamp_gain 1.2
-    variable tap_ratio 0.98
+    variable tap_length 2.0
     variable divider_total 341.0
     variable string_total 639.0
     variable opamp_input 278.0
+
+    # res_high_po at W = 0.5 um adds about 1.07 um of body to every drawn
+    # length: 0.247 um in the model's leff and the two heads (528 Ohm at 641 Ohm/um)
+    variable end_length 1.07
 
     # sweep grid
     variable thermal_range {1.0 3.0 0.01}
@@ -129,14 +133,30 @@ proc pick::read_table {path} {
 }
 
 # Chain from the pnp to VCTRL.
-#   VTHRM = thermal * VEB + offset
-#   VCTRL = (1 + G) VPS(VTHRM) - G r VTHRM
+#   VR = thermal * VEB + offset (the buffer holds the tap)
+#   VTHRM = VR + Rtap (VR / (Rfb + Rgnd) + (VR - VPS) / Rin)
+#   VCTRL = (1 + G) VPS(VTHRM) - G VR
+# The op-amp's input resistor draws its current through the tap, so VTHRM
+# and VPS are solved together; the passes converge fast since Rtap is small.
 proc pick::predict {row thermal offset} {
     variable opamp_gain
-    variable tap_ratio
-    set vthrm [expr {$thermal * [dict get $row veb] + $offset}]
+    variable tap_length
+    variable string_total
+    variable opamp_input
+    variable end_length
+    set tap [expr {$tap_length + $end_length}]
+    set lower [expr {$string_total - $tap}]
+    set input [expr {$opamp_input + $end_length}]
+    set vr [expr {$thermal * [dict get $row veb] + $offset}]
+    set vthrm $vr
+    for {set pass 0} {$pass < 100} {incr pass} {
+        set vps [interpolate [dict get $row vthrm] [dict get $row vps] $vthrm]
+        set next [expr {$vr + $tap * ($vr / $lower + ($vr - $vps) / $input)}]
+        if {abs($next - $vthrm) < 1e-9} break
+        set vthrm $next
+    }
     set vps [interpolate [dict get $row vthrm] [dict get $row vps] $vthrm]
-    return [expr {(1.0 + $opamp_gain) * $vps - $opamp_gain * $tap_ratio * $vthrm}]
+    return [expr {(1.0 + $opamp_gain) * $vps - $opamp_gain * $vr}]
 }
 
 # Frequency error in % for a VCTRL, from the row's sensitivity
@@ -179,33 +199,34 @@ proc pick::sweep {rows} {
     return [list {*}$best $bestworst]
 }
 
-# Lengths in um at W = 0.5 um.
-#   VCT = (1 - k) VEB + k VREG, VTHRM = g VCT
+# Drawn lengths in um at W = 0.5 um; the totals are effective lengths.
+#   VCT = (1 - k) VEB + k VREG, VR = g VCT
 #   thermal = g (1 - k), offset = g k VREG
 proc pick::lengths {thermal offset} {
     variable vreg
     variable opamp_gain
-    variable tap_ratio
+    variable tap_length
     variable divider_total
     variable string_total
     variable opamp_input
+    variable end_length
     set gain [expr {$thermal + $offset / $vreg}]
     set weight [expr {$offset / $vreg / $gain}]
     if {$gain <= 1.0 || $weight <= 0.0 || $weight >= 1.0} {
         error "lengths: no divider gives thermal $thermal and offset $offset"
     }
-    set ground [expr {$string_total / $gain}]
-    set tap [expr {$string_total * (1.0 - $tap_ratio)}]
-    set feedback [expr {$string_total - $ground - $tap}]
-    if {$feedback <= 0} { error "lengths: buffer gain $gain leaves no feedback resistor" }
+    set lower [expr {$string_total - $tap_length - $end_length}]
+    set ground [expr {$lower / $gain}]
+    set feedback [expr {$lower - $ground}]
+    set input [expr {$opamp_input + $end_length}]
     set result [dict create \
-        l_ctat_top [expr {(1.0 - $weight) * $divider_total}] \
-        l_ctat_bottom [expr {$weight * $divider_total}] \
-        l_buffer_tap $tap \
-        l_buffer_feedback $feedback \
-        l_buffer_ground $ground \
+        l_ctat_top [expr {(1.0 - $weight) * $divider_total - $end_length}] \
+        l_ctat_bottom [expr {$weight * $divider_total - $end_length}] \
+        l_buffer_tap $tap_length \
+        l_buffer_feedback [expr {$feedback - $end_length}] \
+        l_buffer_ground [expr {$ground - $end_length}] \
         l_opamp_input $opamp_input \
-        l_opamp_feedback [expr {$opamp_gain * $opamp_input}]]
+        l_opamp_feedback [expr {$opamp_gain * $input - $end_length}]]
     dict for {name value} $result {
         dict set result $name [format %.2f $value]
     }

@@ -3,7 +3,7 @@
 .subckt rawtick_analog AVDD DVDD VSS VREF AEN GATE_EN CLK_RAW CLK
 xregulator AVDD DVDD VSS VREF ENL VREG ENA ENA_B rawtick_regulator
 xctat AVDD VREG VSS ENA ENA_B VTHRM VR rawtick_ctat
-xopamp VREG VSS VPS VR VCTRL ENL_B RUN rawtick_opamp
+xopamp VREG VSS VPS VR VCTRL ENL_B RUN OPAMP_OUT OPAMP_OUT rawtick_opamp
 xcore VREG VTHRM VPS VCTRL VSS RING rawtick_core
 xshifter VREG DVDD VSS RING RUN AEN ENL ENL_B CLK_RAW rawtick_shifter
 xgate DVDD VSS CLK_RAW GATE_EN CLK rawtick_gate

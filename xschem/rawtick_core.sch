@@ -148,12 +148,12 @@ C {lab_pin.sym} -20 1000 0 0 {name=l23b lab=VPS}
 C {lab_pin.sym} 20 1030 0 1 {name=l23c lab=VPS}
 C {lab_pin.sym} 20 1000 0 1 {name=l23d lab=VTHRM}
 T {400 um^2 mismatch floor, L 8 sets its share of the corner shift, own well at VTHRM} 130 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=19.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l24a lab=VPS}
 C {lab_pin.sym} 680 1000 0 0 {name=l24b lab=VSS}
 C {lab_pin.sym} 720 1030 0 1 {name=l24c lab=vx}
 C {lab_pin.sym} 720 1000 0 1 {name=l24d lab=VPS}
-T {long, triode under VPS, well at VPS} 830 980 0 0 0.2 0.2 {}
+T {L 19.9: longest that loads at ss (20 gives Pclm <= 0), triode under VPS, well at VPS} 830 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=M3 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l25a lab=vx}
 C {lab_pin.sym} 1380 1000 0 0 {name=l25b lab=VSS}

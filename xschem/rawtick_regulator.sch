@@ -132,9 +132,9 @@ C {lab_pin.sym} 1700 830 0 1 {name=l78 lab=VREG}
 C {lab_pin.sym} 1700 800 0 1 {name=l79 lab=AVDD}
 T {W 60 um: weak inversion at 50 uA for gm} 1810 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CC W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l80 lab=gate_drive}
+C {lab_pin.sym} 0 970 0 0 {name=l80 lab=compensation}
 C {lab_pin.sym} 0 1030 0 0 {name=l81 lab=VREG}
-T {2.5 pF: Miller, sets the loop bandwidth} 130 980 0 0 0.2 0.2 {}
+T {2.5 pF: Miller, crossover near 2 MHz} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1000 0 0 {name=MS3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 970 0 1 {name=l82 lab=AVDD}
 C {lab_pin.sym} 540 1000 0 0 {name=l83 lab=ENA}
@@ -186,7 +186,7 @@ C {sky130_fd_pr/res_high_po.sym} 560 1400 0 0 {name=RD1 W=0.5 L=200 mult=1 model
 C {lab_pin.sym} 560 1370 0 0 {name=l113 lab=feedback}
 C {lab_pin.sym} 560 1430 0 0 {name=l114 lab=divider_1}
 C {lab_pin.sym} 540 1400 0 0 {name=l115 lab=VSS}
-T {unit 200 um: about 2.3 uA} 690 1380 0 0 0.2 0.2 {}
+T {unit 200 um: about 2 uA down the divider} 690 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 1400 0 0 {name=RD2 W=0.5 L=200 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1120 1370 0 0 {name=l116 lab=divider_1}
 C {lab_pin.sym} 1120 1430 0 0 {name=l117 lab=divider_2}
@@ -202,9 +202,14 @@ C {lab_pin.sym} 0 1570 0 0 {name=l122 lab=divider_3}
 C {lab_pin.sym} 0 1630 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} -20 1600 0 0 {name=l124 lab=VSS}
 T {unit 200 um} 130 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1600 0 0 {name=MD W=30 L=10 mult=28 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1600 0 0 {name=MD W=30 L=10 mult=10 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1570 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 540 1600 0 0 {name=l126 lab=VREG}
 C {lab_pin.sym} 580 1630 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 580 1600 0 1 {name=l128 lab=VSS}
-T {24 pF: takes the ring pulses, L 10 um for low ESR} 690 1580 0 0 0.2 0.2 {}
+T {23 pF of thin oxide: takes the ring pulses, VREG stays under 1.8 V} 690 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 1600 0 0 {name=RZ W=0.5 L=40 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1120 1570 0 0 {name=l129 lab=gate_drive}
+C {lab_pin.sym} 1120 1630 0 0 {name=l130 lab=compensation}
+C {lab_pin.sym} 1100 1600 0 0 {name=l131 lab=VSS}
+T {L 40 um, 29 kOhm: zero near crossover lifts the margin with the ring silent} 1250 1580 0 0 0.2 0.2 {}

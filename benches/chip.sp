@@ -1,0 +1,116 @@
+* Rawtick chip bench: three wakes with the sequencer in d_cosim, the last ended by a reset during a CLK high pulse
+.include $ROOT/spice/rawtick_trim.spice
+.include $ROOT/spice/rawtick_analog.spice
+.include $ROOT/spice/rawtick.spice
+.include $ROOT/spice/rawtick_sequencer_cosim.spice
+
+* schedule: a wake from rest, a re-enable after 20 ns off, one after 5 us off
+.param t_wake1 = 0.3u
+.param t_off1 = {t_wake1 + 10.5u}
+.param t_wake2 = {t_off1 + 20n}
+.param t_off2 = {t_wake2 + 10.5u}
+.param t_wake3 = {t_off2 + 5u}
+.param t_reset = {t_wake3 + 10.3u}
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref_source vref_source 0 1.2
+rref vref_source vref 10k
+
+* EN and RST_N schedule, then a reset armed at t_reset that lands 5 ns after a CLK rise
+ven_plan en_plan 0 pwl(0 0 {t_wake1} 0 {t_wake1+1n} 1 {t_off1} 1 {t_off1+1n} 0 {t_wake2} 0 {t_wake2+1n} 1
++ {t_off2} 1 {t_off2+1n} 0 {t_wake3} 0 {t_wake3+1n} 1)
+vrst_plan rst_plan 0 pwl(0 0 0.1u 0 {0.1u+1n} 1)
+varm arm 0 pwl(0 0 {t_reset} 0 {t_reset+1n} 1)
+aplan [en_plan rst_plan arm clk] [en_digital rst_digital arm_digital clk_digital] stimulus_adc
+areset arm_digital clk_digital zero zero reset_digital reset_digital_b stimulus_flop
+aen [en_digital reset_digital_b] en_gated stimulus_and
+arst [rst_digital reset_digital_b] rst_gated stimulus_and
+azero zero stimulus_zero
+aout [en_gated rst_gated] [en_source rst_source] stimulus_dac
+ren en_source en 1k
+rrst rst_source rst_n 1k
+.model stimulus_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model stimulus_flop d_dff(clk_delay=5n set_delay=1n reset_delay=1n)
+.model stimulus_and d_and(rise_delay=1p fall_delay=1p)
+.model stimulus_zero d_pulldown
+.model stimulus_dac dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+
+xchip avdd dvdd 0 vref en rst_n clk ready rawtick
+
+* next stage
+xload clk 0 0 dvdd dvdd clk_next sky130_fd_sc_hd__clkbuf_4
+cload clk 0 50f
+cnext clk_next 0 5f
+cready ready 0 20f
+
+.control
+set num_threads=1
+save clk ready en rst_n dvdd xchip.xanalog.vreg xchip.xanalog.vctrl xchip.clk_raw xchip.analog_en xchip.xanalog.enl
+tran 0.2n 38.2u
+
+let threshold = v(dvdd)[0] / 2
+let nominal = 25e6
+let wake_worst = 0
+let wakes_measured = 0
+set from_list = ( )
+set to_list = ( )
+
+* each EN rise: time to READY, then the gated window up to READY falling
+let wake = 1
+while wake <= 3
+  let en_rise = -1
+  let ready_rise = -1
+  let ready_fall = -1
+  meas tran en_rise when v(en)=$&threshold rise=$&wake
+  if en_rise > 0
+    meas tran ready_rise when v(ready)=$&threshold rise=1 from=$&en_rise
+  end
+  if ready_rise > en_rise and ready_rise < en_rise + 11u
+    let wake_time = ready_rise - en_rise
+    echo "wake $&wake: EN to READY $&wake_time s"
+    if wake_time > wake_worst
+      let wake_worst = wake_time
+    end
+    let wakes_measured = wakes_measured + 1
+    meas tran ready_fall when v(ready)=$&threshold fall=1 from=$&ready_rise
+    if ready_fall < ready_rise
+      let ready_fall = time[length(time) - 1]
+    end
+    let window_end = ready_fall + 100n
+    set from_list = ( $from_list $&ready_rise )
+    set to_list = ( $to_list $&window_end )
+  else
+    echo "wake $&wake: no READY"
+  end
+  let wake = wake + 1
+end
+compose clock_from values $from_list
+compose clock_to values $to_list
+.endc
+.include $ROOT/benches/measure/clock.ctl
+.control
+if wakes_measured = 3
+  let en_to_ready_us = wake_worst * 1e6
+  echo "en_to_ready_us = $&en_to_ready_us"
+end
+if clock_cycles >= 60
+  echo "gated_cycles = $&clock_cycles"
+  echo "gated_error_pct = $&clock_frequency_error"
+  echo "duty_error_pct = $&clock_duty_error"
+  echo "duty_worst_pct = $&clock_duty_worst"
+end
+
+* wake overshoot and the state after the reset
+meas tran vreg_peak_v max v(xchip.xanalog.vreg)
+let last = length(time) - 1
+let reset_clk_v = v(clk)[last]
+let reset_clk_raw_v = v(xchip.clk_raw)[last]
+let reset_vreg_v = v(xchip.xanalog.vreg)[last]
+echo "vreg_peak_v = $&vreg_peak_v"
+echo "reset_clk_v = $&reset_clk_v"
+echo "reset_clk_raw_v = $&reset_clk_raw_v"
+echo "reset_vreg_v = $&reset_vreg_v"
+.endc
+.end

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers with no part in it, who
+were given only the requirements and the plan. Each finding below came with a
+failing case worked through by hand. The table keeps the case, its severity,
+what the design does about it and the test or run that covers it. A second
+review of the plan added cases S1 to S3 at the end. Runs named ``signoff sim``
+are from the schematic; ``signoff run`` is the whole sign-off in CI.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - VTHRM near 2.0 V at 27 C leaves M1 and M3 below threshold, so VPS
+       stops tracking the PMOS threshold and sf, fs stay about 26 % off.
+     - serious
+     - VTHRM is picked near 2 |Vtp| + 0.3 V: 2.34 V at 27 C and 2.51 V at
+       -40 C at tt (freq bench operating point).
+     - Sensor transfer at sf and -40 C, run once outside CI and recorded
+       below; frequency_corners.
+   * - R2
+     - VR from a VREG divider needs an op-amp gain of 9 or more, which
+       multiplies every threshold shift by 10.
+     - serious
+     - VR is the buffered tap of the VTHRM string, G = 1.2.
+     - tt operating-point table in the README (freq bench); frozen run.
+   * - R3
+     - VCTRL near 0.09 V at -40 C is below the op-amp's output range and
+       starves the inverter PMOS too.
+     - serious
+     - VCTRL is 0.16 V at tt and -40 C (freq bench). The inverter PMOS are
+       standard Vt (see the design notes), and the op-amp output reaches
+       0.15 V. At sf and -40 C the margin is not yet shown.
+     - tt operating-point table; frequency_corners at slow and sf.
+   * - R4
+     - At fixed VCTRL the ring speeds up with heat, so a falling VCTRL makes
+       drift worse.
+     - serious
+     - VCTRL rises from 0.16 V at -40 C to 0.43 V at 125 C at tt, from
+       the CTAT through the sensor and op-amp.
+     - drift; frozen run (frozen_spread).
+   * - R5
+     - Ring nodes switch at 47 to 48 % duty before the shifter.
+     - minor
+     - The shifter's first inverter is placed at the middle of the ring's
+       swing.
+     - duty_cycle.
+   * - R6
+     - d_cosim draws no current, so the current rows would miss the
+       sequencer's leakage.
+     - serious
+     - The power bench runs the Yosys-mapped sequencer as kit-cell
+       transistors, with at most ten flops.
+     - power bench (active_current, off_current).
+   * - R7
+     - At wake the op-amp output starts at VSS, the ring races and READY
+       rises out of band.
+     - serious
+     - The op-amp's start timer holds VCTRL at VREG until about 3 us after
+       VREG is up, so the ring is silent and then starts slow.
+     - wake_time and wake_edges at every corner (chip bench).
+   * - R8
+     - One well for M1 and the starving PMOS forward-biases M1 or gives the
+       ring body effect that M1 lacks.
+     - serious
+     - Separate wells in rawtick_core: M1 at VTHRM, M2 and M3 at VPS, the
+       ring PMOS at VREG.
+     - rawtick_core schematic; LVS of the drawn core is not built yet and
+       is listed in signoff/pending.
+   * - R9
+     - RST_N while the gate closes drops ANALOG_EN mid-high and cuts a CLK
+       pulse.
+     - minor
+     - The shifter's clamp and the analog enable pass through a latch that
+       is open only while CLK_RAW is low.
+     - reset case of the chip bench (reset_clk_low, reset_analog_off).
+   * - R10
+     - VREF missing at EN, or DVDD up with busy set and no RST_N, leaves the
+       analog on.
+     - minor
+     - RST_N is required after the supplies ramp and EN waits for VREF.
+       Both go into the datasheet.
+     - Icarus reset test, not built yet and listed in signoff/pending.
+   * - R11
+     - Offsets reach VCTRL through their gains: 3 sigma about 12 % at
+       -40 C.
+     - serious
+     - Area floors, given in the size comments: op-amp input pair and M1
+       at least 400 um2 each, ctat buffer pair at least 900 um2 each,
+       starving devices at least 40 um2 each.
+     - frequency_mismatch (16 seeds, three temperatures).
+   * - R12
+     - The pnp current follows absolute res_high_po, about 3 % of
+       frequency.
+     - serious
+     - Budget of 2 %. The resistor corners join the pick sweep with the
+       process corners.
+     - frequency_corners at slow and fast.
+   * - R13
+     - The run list took 25 to 40 minutes on 8 cores.
+     - minor
+     - freq starts from the operating point with one ring node kicked and
+       measures 30 cycles.
+     - CI wall time printed by .ci/run.
+   * - S1
+     - At a disable ANALOG_EN falls while CLK_RAW is high and the clamp's
+       latch is shut. If the ring stops first, CLK_RAW never falls, the
+       clamp never acts and the shifter floats. A reset that clears EN and
+       asserts RST_N during a CLK high pulse leaves CLK high through
+       power-down.
+     - serious
+     - The analog enable itself (ENL) comes from the clamp latch, so the
+       ring runs until CLK_RAW is low. The gate's latch follows the same
+       rule.
+     - reset case of the chip bench (reset_clk_low, reset_analog_off).
+   * - S2
+     - A short off time leaves the start timer charged, so VCTRL is released
+       at once on the next wake and READY can come before VPS settles.
+     - serious
+     - ENL_B discharges the timer capacitor in a few ns and holds it
+       discharged, so every wake waits the full time.
+     - chip bench: re-enables after 20 ns, 5 us and 1 us off, under
+       wake_time and wake_edges.
+   * - S3
+     - At wake the OTA slews the pass gate down and VREG can overshoot far
+       above the 1.8 V devices' 1.95 V rating.
+     - serious
+     - The regulator's boost pulls the pass gate down only until VREG
+       passes about one NMOS threshold. The rest of the rise is slewed by
+       the OTA's tail into its Miller capacitor, so the pass device never
+       runs far ahead of the loop. A block run outside CI gave peaks of
+       1.501 to 1.524 V over the five corners.
+     - vreg_peak at every corner (chip bench, limit 1.95 V).
