@@ -1,6 +1,7 @@
 * Rawtick pick: ring frequency against VCTRL over temperature
 .lib @LIB@ tt
 .include @ROOT@/build/xschem/rawtick_core.spice
+.include @ROOT@/build/xschem/rawtick_shifter.spice
 .temp @TEMP@
 
 vreg vreg 0 1.5
@@ -8,9 +9,10 @@ vthrm vthrm 0 2.3
 vctrl vctrl 0 0.3
 xcore vreg vthrm vps vctrl 0 ring rawtick_core
 
-* estimated load of the shifter's input inverter
-xloadp out ring vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.35
-xloadn out ring 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.35
+* the shifter as the ring's load
+vdvdd dvdd 0 1.8
+xshifter vreg dvdd 0 ring vreg dvdd enl enl_b clk_raw rawtick_shifter
+craw clk_raw 0 20f
 
 .ic v(xcore.n1)=0 v(xcore.n2)=1.5
 

@@ -6,7 +6,8 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts pick.tcl]
 set pick::opamp_gain 1.2
-set pick::tap_ratio 0.98
+set pick::tap_length 0.0
+set pick::end_length 0.0
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -78,7 +79,26 @@ test lengths-known {divider and string for thermal 2, offset 1.5 V} -body {
     set lengths [pick::lengths 2.0 1.5]
     lassign $saved pick::divider_total pick::string_total pick::opamp_input
     dict values $lengths
-} -result {200.00 100.00 12.00 388.00 200.00 250.00 300.00}
+} -result {200.00 100.00 0.00 400.00 200.00 250.00 300.00}
+test predict-tap {current through the tap raises VTHRM and so VCTRL} -body {
+    set row [dict create veb 0.7 vthrm {1.5 3.5} vps {0.5 2.5}]
+    set plain [pick::predict $row 2.0 1.0]
+    set pick::tap_length 100.0
+    set loaded [pick::predict $row 2.0 1.0]
+    set pick::tap_length 0.0
+    # VR = 2.4, Rtap 100 of 639: VTHRM = 2.4 + 100 (2.4 / 539 + (2.4 - VPS) / 278) solved with VPS = VTHRM - 1
+    set vthrm [expr {(2.4 + 100 * (2.4 / 539.0 + 3.4 / 278.0)) / (1 + 100 / 278.0)}]
+    list [near $plain [expr {2.2 * 1.4 - 1.2 * 2.4}] 1e-9] [near $loaded [expr {2.2 * ($vthrm - 1) - 1.2 * 2.4}] 1e-6]
+} -result {1 1}
+test lengths-ends {every drawn length gives up the resistor ends} -body {
+    set saved [list $pick::divider_total $pick::string_total $pick::opamp_input]
+    lassign {300.0 600.0 250.0} pick::divider_total pick::string_total pick::opamp_input
+    set pick::end_length 1.0
+    set lengths [pick::lengths 2.0 1.5]
+    set pick::end_length 0.0
+    lassign $saved pick::divider_total pick::string_total pick::opamp_input
+    dict values $lengths
+} -result {199.00 99.00 0.00 398.33 198.67 250.00 300.20}
 test lengths-impossible {an offset with no divider fails} -body {
     pick::lengths 2.0 -0.5
 } -returnCodes error -match glob -result {*no divider*}
