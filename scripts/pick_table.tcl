@@ -8,15 +8,18 @@ set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.sp
 set folder [file join $root runs pick]
 file mkdir $folder
 
-# expected VCTRL for 25 MHz, only to place the three ring runs
-proc guess {temp} { expr {0.275 + ($temp - 27) * 1.65e-3} }
+# expected VCTRL for 25 MHz, only to place the five ring runs
+proc guess {temp} { expr {0.26 + ($temp - 27) * 1.65e-3} }
 
 proc deck {name temp} {
     global root library folder
     set handle [open [file join $root pick $name.sp]]
     set text [read $handle]
     close $handle
-    set controls [format "%.3f %.3f %.3f" [expr {[guess $temp] - 0.03}] [guess $temp] [expr {[guess $temp] + 0.03}]]
+    set controls {}
+    foreach step {-0.05 -0.025 0 0.025 0.05} {
+        lappend controls [format %.3f [expr {[guess $temp] + $step}]]
+    }
     set text [string map [list @LIB@ $library @ROOT@ $root @TEMP@ $temp @VCTRL@ $controls] $text]
     set path [file join $folder ${name}_$temp.sp]
     set handle [open $path w]

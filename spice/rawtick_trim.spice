@@ -1,7 +1,7 @@
 * Generated file: written by scripts/pick_resistors.tcl from runs/pick.csv; make pick rewrites it
 * res_high_po lengths in um, all at W = 0.5 um
-.param l_ctat_top = 217.31
-.param l_ctat_bottom = 121.55
+.param l_ctat_top = 223.17
+.param l_ctat_bottom = 115.69
 .param l_buffer_tap = 2.00
 .param l_buffer_feedback = 361.54
 .param l_buffer_ground = 272.25

@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 0 0 1 {name=l1d lab=VREG}
 T {W 3 L 14: 42 um^2 over the 40 um^2 floor, Vov 0.2 V at 27 C} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MIP1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l2a lab=ps1}
-C {lab_pin.sym} -20 200 0 0 {name=l2b lab=RING}
+C {lab_pin.sym} -20 200 0 0 {name=l2b lab=n5}
 C {lab_pin.sym} 20 230 0 1 {name=l2c lab=n1}
 C {lab_pin.sym} 20 200 0 1 {name=l2d lab=VREG}
 T {W 4 L 0.35: standard Vt, so the inverter pair is never both on mid-swing} 130 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIN1 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l3a lab=n1}
-C {lab_pin.sym} -20 400 0 0 {name=l3b lab=RING}
+C {lab_pin.sym} -20 400 0 0 {name=l3b lab=n5}
 C {lab_pin.sym} 20 430 0 1 {name=l3c lab=ns1}
 C {lab_pin.sym} 20 400 0 1 {name=l3d lab=VSS}
 T {W 2 L 0.35: trip point near the middle of the swing} 130 380 0 0 0.2 0.2 {}
@@ -115,11 +115,11 @@ T {starving, as stage 1} 2930 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MIP5 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 1 {name=l18a lab=ps5}
 C {lab_pin.sym} 2780 200 0 0 {name=l18b lab=n4}
-C {lab_pin.sym} 2820 230 0 1 {name=l18c lab=RING}
+C {lab_pin.sym} 2820 230 0 1 {name=l18c lab=n5}
 C {lab_pin.sym} 2820 200 0 1 {name=l18d lab=VREG}
 T {as stage 1} 2930 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MIN5 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 370 0 1 {name=l19a lab=RING}
+C {lab_pin.sym} 2820 370 0 1 {name=l19a lab=n5}
 C {lab_pin.sym} 2780 400 0 0 {name=l19b lab=n4}
 C {lab_pin.sym} 2820 430 0 1 {name=l19c lab=ns5}
 C {lab_pin.sym} 2820 400 0 1 {name=l19d lab=VSS}
@@ -168,3 +168,27 @@ C {devices/capa.sym} 2800 1000 0 0 {name=CW2 value=20f}
 C {lab_pin.sym} 2800 970 0 1 {name=lw3 lab=VPS}
 C {lab_pin.sym} 2800 1030 0 1 {name=lw4 lab=VSS}
 T {wire estimate: VPS to the op-amp input} 2930 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MSP6 W=3 L=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 1 {name=l6r1 lab=VREG}
+C {lab_pin.sym} 4180 0 0 0 {name=l6r2 lab=VCTRL}
+C {lab_pin.sym} 4220 30 0 1 {name=l6r3 lab=ps6}
+C {lab_pin.sym} 4220 0 0 1 {name=l6r4 lab=VREG}
+T {output stage: a copy of a ring stage, so its trip point is the ring's own} 4330 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=MIP6 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 1 {name=l6r5 lab=ps6}
+C {lab_pin.sym} 4180 200 0 0 {name=l6r6 lab=n5}
+C {lab_pin.sym} 4220 230 0 1 {name=l6r7 lab=RING}
+C {lab_pin.sym} 4220 200 0 1 {name=l6r8 lab=VREG}
+T {light load, so its edges are sharp} 4330 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 400 0 0 {name=MIN6 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 370 0 1 {name=l6r9 lab=RING}
+C {lab_pin.sym} 4180 400 0 0 {name=l6r10 lab=n5}
+C {lab_pin.sym} 4220 430 0 1 {name=l6r11 lab=ns6}
+C {lab_pin.sym} 4220 400 0 1 {name=l6r12 lab=VSS}
+T {as the ring} 4330 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=MSN6 W=3 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 1 {name=l6r13 lab=ns6}
+C {lab_pin.sym} 4180 600 0 0 {name=l6r14 lab=VBN}
+C {lab_pin.sym} 4220 630 0 1 {name=l6r15 lab=VSS}
+C {lab_pin.sym} 4220 600 0 1 {name=l6r16 lab=VSS}
+T {as the ring} 4330 580 0 0 0.2 0.2 {}
