@@ -4,13 +4,16 @@
 .include $ROOT/spice/rawtick.spice
 .include $ROOT/spice/rawtick_sequencer_cosim.spice
 
-* schedule: a wake from rest, a re-enable after 20 ns off, one after 5 us off
+* schedule: a wake from rest, then re-enables after 20 ns, 200 ns and 5 us off; the last
+* wake ends in a reset during a CLK high pulse
 .param t_wake1 = 0.3u
-.param t_off1 = {t_wake1 + 10.5u}
+.param t_off1 = {t_wake1 + 9u}
 .param t_wake2 = {t_off1 + 20n}
-.param t_off2 = {t_wake2 + 10.5u}
-.param t_wake3 = {t_off2 + 5u}
-.param t_reset = {t_wake3 + 10.3u}
+.param t_off2 = {t_wake2 + 3u}
+.param t_wake3 = {t_off2 + 200n}
+.param t_off3 = {t_wake3 + 9u}
+.param t_wake4 = {t_off3 + 5u}
+.param t_reset = {t_wake4 + 8.8u}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -20,7 +23,7 @@ rref vref_source vref 10k
 
 * EN and RST_N schedule, then a reset armed at t_reset that lands 5 ns after a CLK rise
 ven_plan en_plan 0 pwl(0 0 {t_wake1} 0 {t_wake1+1n} 1 {t_off1} 1 {t_off1+1n} 0 {t_wake2} 0 {t_wake2+1n} 1
-+ {t_off2} 1 {t_off2+1n} 0 {t_wake3} 0 {t_wake3+1n} 1)
++ {t_off2} 1 {t_off2+1n} 0 {t_wake3} 0 {t_wake3+1n} 1 {t_off3} 1 {t_off3+1n} 0 {t_wake4} 0 {t_wake4+1n} 1)
 vrst_plan rst_plan 0 pwl(0 0 0.1u 0 {0.1u+1n} 1)
 varm arm 0 pwl(0 0 {t_reset} 0 {t_reset+1n} 1)
 aplan [en_plan rst_plan arm clk] [en_digital rst_digital arm_digital clk_digital] stimulus_adc
@@ -48,50 +51,101 @@ cready ready 0 20f
 .control
 set num_threads=1
 save clk ready en rst_n dvdd xchip.xanalog.vreg xchip.xanalog.vctrl xchip.clk_raw xchip.analog_en xchip.xanalog.enl
-tran 0.2n 38.2u
+tran 0.2n 36.8u
 
 let threshold = v(dvdd)[0] / 2
 let nominal = 25e6
+let end_time = time[length(time) - 1]
 let wake_worst = 0
 let wakes_measured = 0
-set from_list = ( )
-set to_list = ( )
 
-* each EN rise: time to READY, then the gated window up to READY falling
+* each EN rise: READY must be high when EN next falls; the wake time runs to the last
+* READY rise before that, or is zero where READY never dropped
 let wake = 1
-while wake <= 3
+while wake <= 4
   let en_rise = -1
+  let en_fall = -1
   let ready_rise = -1
-  let ready_fall = -1
+  let ready_end = 0
+  let ready_start = 0
   meas tran en_rise when v(en)=$&threshold rise=$&wake
   if en_rise > 0
-    meas tran ready_rise when v(ready)=$&threshold rise=1 from=$&en_rise
-  end
-  if ready_rise > en_rise and ready_rise < en_rise + 11u
-    let wake_time = ready_rise - en_rise
-    echo "wake $&wake: EN to READY $&wake_time s"
-    if wake_time > wake_worst
-      let wake_worst = wake_time
+    meas tran en_fall when v(en)=$&threshold fall=1 from=$&en_rise
+    if en_fall < en_rise
+      let en_fall = end_time
     end
-    let wakes_measured = wakes_measured + 1
-    meas tran ready_fall when v(ready)=$&threshold fall=1 from=$&ready_rise
-    if ready_fall < ready_rise
-      let ready_fall = time[length(time) - 1]
+    let end_check = en_fall - 1n
+    let start_check = en_rise + 1n
+    meas tran ready_end find v(ready) at=$&end_check
+    meas tran ready_start find v(ready) at=$&start_check
+    let last_rise = -1
+    let count = 1
+    while count < 100
+      let ready_rise = -1
+      meas tran ready_rise when v(ready)=$&threshold rise=$&count from=$&en_rise
+      if ready_rise < en_rise or ready_rise > en_fall
+        break
+      end
+      let last_rise = ready_rise
+      let count = count + 1
     end
-    let window_end = ready_fall + 100n
-    set from_list = ( $from_list $&ready_rise )
-    set to_list = ( $to_list $&window_end )
+    if ready_end > threshold
+      if last_rise > en_rise
+        let wake_time = last_rise - en_rise
+      else
+        let wake_time = 0
+      end
+      if ready_start > threshold
+        echo "wake $&wake: READY already high at EN rise, last READY rise after $&wake_time s"
+      else
+        echo "wake $&wake: EN to READY $&wake_time s"
+      end
+      if wake_time > wake_worst
+        let wake_worst = wake_time
+      end
+      let wakes_measured = wakes_measured + 1
+    else
+      echo "wake $&wake: READY low when EN fell"
+    end
   else
-    echo "wake $&wake: no READY"
+    echo "wake $&wake: no EN rise"
   end
   let wake = wake + 1
+end
+
+* gated windows: every READY high pulse, to 100 ns after READY falls or to the next rise
+set from_list = ( )
+set to_list = ( )
+let pulse = 1
+while pulse < 100
+  let ready_rise = -1
+  let ready_fall = -1
+  let ready_next = -1
+  meas tran ready_rise when v(ready)=$&threshold rise=$&pulse
+  if ready_rise <= 0
+    break
+  end
+  meas tran ready_fall when v(ready)=$&threshold fall=1 from=$&ready_rise
+  if ready_fall < ready_rise
+    let ready_fall = end_time
+  end
+  let window_end = ready_fall + 100n
+  meas tran ready_next when v(ready)=$&threshold rise=1 from=$&ready_fall
+  if ready_next > ready_rise and ready_next < window_end
+    let window_end = ready_next
+  end
+  echo "gated window $&pulse: $&ready_rise s to $&window_end s"
+  set from_list = ( $from_list $&ready_rise )
+  set to_list = ( $to_list $&window_end )
+  let pulse = pulse + 1
 end
 compose clock_from values $from_list
 compose clock_to values $to_list
 .endc
 .include $ROOT/benches/measure/clock.ctl
 .control
-if wakes_measured = 3
+echo "wakes_measured = $&wakes_measured"
+if wakes_measured = 4
   let en_to_ready_us = wake_worst * 1e6
   echo "en_to_ready_us = $&en_to_ready_us"
 end

@@ -43,8 +43,14 @@ foreach temperature $temperature_list
   set frequency_list = ( $frequency_list $&frequency )
   destroy all
 end
-compose temperatures values $temperature_list
 compose frequencies values $frequency_list
+* compose would read '-40 -15' as one difference, so the temperatures go in one by one
+let temperatures = vector(length(frequencies))
+let index = 0
+foreach temperature $temperature_list
+  let temperatures[index] = $temperature
+  let index = index + 1
+end
 .endc
 .include $ROOT/benches/measure/drift.ctl
 .control

@@ -38,15 +38,18 @@ echo "op_vps_v = $&v(xanalog.vps)"
 echo "op_vctrl_v = $&vctrl"
 echo "op_overdrive_v = $&overdrive"
 
-tran 0.1n 2u
+* VBN and the op-amp take about 2 us to settle once the ring runs
+tran 0.15n 3.2u
 let threshold = v(dvdd)[0] / 2
 let first = -1
 let last = -1
-meas tran first when v(clk)=$&threshold rise=1 from=0.4u
-meas tran last when v(clk)=$&threshold rise=31 from=0.4u
+meas tran first when v(clk)=$&threshold rise=1 from=2u
+meas tran last when v(clk)=$&threshold rise=31 from=2u
 if first > 0 and last > first
   let freq_mhz = 30 / (last - first) / 1e6
+  meas tran run_vctrl avg v(xanalog.vctrl) from=$&first to=$&last
   echo "freq_mhz = $&freq_mhz"
+  echo "run_vctrl_v = $&run_vctrl"
 end
 .endc
 .end

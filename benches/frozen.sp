@@ -19,8 +19,8 @@ xload clk 0 0 dvdd dvdd clk_next sky130_fd_sc_hd__clkbuf_4
 cload clk 0 50f
 cnext clk_next 0 5f
 
-* VCTRL hold at the tt value of the frequency bench
-.param vctrl_frozen = 0.2772
+* VCTRL hold at the running tt value of the frequency bench (run_vctrl_v)
+.param vctrl_frozen = 0.2589
 vhold hold 0 {vctrl_frozen}
 rhold hold xanalog.vctrl 1
 
@@ -29,27 +29,47 @@ rhold hold xanalog.vctrl 1
 
 .control
 set num_threads=1
-save clk hold dvdd xanalog.xctat.vct xanalog.vreg xanalog.vthrm xanalog.vr xanalog.vps xanalog.vctrl vavdd#branch vdvdd#branch
+save clk hold dvdd xanalog.vctrl
 
-* live VCTRL with the hold open
-alter rhold = 1e12
-op
-let live = v(xanalog.vctrl)
-let held = v(hold)
-let hold_error_mv = abs(held - live) * 1000
+* live run with the hold open, then the held run; shell variables outlive destroy
+set live_value = 0
+set live_freq_value = 0
+set held_value = 0
+set held_freq_value = 0
+foreach hold_resistance 1e12 1
+  alter rhold = $hold_resistance
+  tran 0.15n 3.2u
+  let threshold = v(dvdd)[0] / 2
+  let first = -1
+  let last = -1
+  meas tran first when v(clk)=$&threshold rise=1 from=2u
+  meas tran last when v(clk)=$&threshold rise=31 from=2u
+  if first > 0 and last > first
+    meas tran run_vctrl avg v(xanalog.vctrl) from=$&first to=$&last
+    let frequency = 30 / (last - first) / 1e6
+    if $hold_resistance > 1e6
+      set live_value = "$&run_vctrl"
+      set live_freq_value = "$&frequency"
+    else
+      let held_now = v(hold)[0]
+      set held_value = "$&held_now"
+      set held_freq_value = "$&frequency"
+    end
+  end
+  destroy all
+end
+
+let live = $live_value
+let held = $held_value
+let live_freq_mhz = $live_freq_value
+let freq_mhz = $held_freq_value
 echo "live_vctrl_v = $&live"
-echo "hold_error_mv = $&hold_error_mv"
-destroy all
-alter rhold = 1
-
-tran 0.1n 2u
-let threshold = v(dvdd)[0] / 2
-let first = -1
-let last = -1
-meas tran first when v(clk)=$&threshold rise=1 from=0.4u
-meas tran last when v(clk)=$&threshold rise=31 from=0.4u
-if first > 0 and last > first
-  let freq_mhz = 30 / (last - first) / 1e6
+echo "live_freq_mhz = $&live_freq_mhz"
+if live > 0 and held > 0
+  let hold_error_mv = abs(held - live) * 1000
+  echo "hold_error_mv = $&hold_error_mv"
+end
+if freq_mhz > 0
   echo "freq_mhz = $&freq_mhz"
 end
 .endc

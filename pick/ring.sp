@@ -7,7 +7,7 @@
 vreg vreg 0 1.5
 vthrm vthrm 0 2.3
 vctrl vctrl 0 0.3
-xcore vreg vthrm vps vctrl 0 ring rawtick_core
+xcore vreg vthrm vps vctrl 0 ring vreg rawtick_core
 
 * the shifter as the ring's load
 vdvdd dvdd 0 1.8
@@ -20,12 +20,12 @@ craw clk_raw 0 20f
 set num_threads=1
 foreach control @VCTRL@
   alter vctrl dc = $control
-  tran 0.2n 1.6u
-  meas tran high max v(ring) from=0.8u to=1.6u
-  meas tran low min v(ring) from=0.8u to=1.6u
+  tran 0.2n 3.2u
+  meas tran high max v(ring) from=2.4u to=3.2u
+  meas tran low min v(ring) from=2.4u to=3.2u
   let middle = (high + low) / 2
-  meas tran first when v(ring)=middle rise=1 from=0.8u
-  meas tran last when v(ring)=middle rise=11 from=0.8u
+  meas tran first when v(ring)=middle rise=1 from=2.4u
+  meas tran last when v(ring)=middle rise=11 from=2.4u
   if length(last) > 0
     let frequency = 10 / (last - first)
     echo pick ring @TEMP@ $control $&frequency

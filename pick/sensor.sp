@@ -5,7 +5,7 @@
 
 vreg vreg 0 1.5
 vthrm vthrm 0 2.3
-xcore vreg vthrm vps vreg 0 ring rawtick_core
+xcore vreg vthrm vps vreg 0 ring vreg rawtick_core
 
 .control
 set num_threads=1

@@ -175,6 +175,21 @@ proc pick::errors {rows thermal offset} {
 }
 
 # Grid sweep; the lowest worst error wins, the first point on a tie
+# The drift row and the typical row both allow 3 %: a point scores the larger of its
+# worst |e(T) - e(27 C)| and its |e(27 C)|, errors in % of 25 MHz.
+proc pick::score {rows errors} {
+    if {[llength $rows] != [llength $errors]} { error "score: [llength $rows] rows, [llength $errors] errors" }
+    set reference {}
+    foreach row $rows value $errors {
+        if {abs([dict get $row temp] - 27) < 0.01} { set reference $value }
+    }
+    if {$reference eq {}} { error "score: no 27 C row" }
+    set drifts {}
+    foreach value $errors { lappend drifts [expr {$value - $reference}] }
+    set drift [expr {abs([lindex [worst $drifts] 1])}]
+    return [expr {max($drift, abs($reference))}]
+}
+
 proc pick::sweep {rows} {
     variable thermal_range
     variable offset_range
@@ -188,7 +203,7 @@ proc pick::sweep {rows} {
             set offset [expr {$ofirst + $j * $ostep}]
             set errors [errors $rows $thermal $offset]
             if {$errors eq {}} continue
-            set value [expr {abs([lindex [worst $errors] 1])}]
+            set value [score $rows $errors]
             if {$value < $bestworst} {
                 set bestworst $value
                 set best [list $thermal $offset]

@@ -4,7 +4,7 @@
 xregulator AVDD DVDD VSS VREF ENL VREG ENA ENA_B rawtick_regulator
 xctat AVDD VREG VSS ENA ENA_B VTHRM VR rawtick_ctat
 xopamp VREG VSS VPS VR VCTRL ENL_B RUN OPAMP_OUT OPAMP_OUT rawtick_opamp
-xcore VREG VTHRM VPS VCTRL VSS RING rawtick_core
+xcore VREG VTHRM VPS VCTRL VSS RING RUN rawtick_core
 xshifter VREG DVDD VSS RING RUN AEN ENL ENL_B CLK_RAW rawtick_shifter
 xgate DVDD VSS CLK_RAW GATE_EN CLK rawtick_gate
 

@@ -49,6 +49,27 @@ test worst-tie {equal magnitudes keep the first} -body { pick::worst {3.0 -3.0} 
 test worst-tie-reversed {equal magnitudes keep the first, other order} -body { pick::worst {-3.0 3.0} } -result {0 -3.0}
 test worst-garbled {a word among the values fails} -body { pick::worst {1.0 x} } -returnCodes error -match glob -result {*not a number*}
 
+# score: the larger of the drift from 27 C and the 27 C error
+proc temps {args} { lmap t $args { dict create temp $t } }
+test score-drift {drift from 27 C decides} -body {
+    near [pick::score [temps -40 27 125] {2.0 -1.0 0.5}] 3.0 1e-9
+} -result 1
+test score-reference {the 27 C error decides} -body {
+    near [pick::score [temps -40 27 125] {0.5 2.5 1.0}] 2.5 1e-9
+} -result 1
+test score-sign {a drift below the 27 C point counts by its size} -body {
+    near [pick::score [temps -40 27 125] {-4.0 0.0 1.0}] 4.0 1e-9
+} -result 1
+test score-order {the 27 C row is found wherever it stands} -body {
+    near [pick::score [temps 27 -40 125] {-1.0 2.0 0.5}] 3.0 1e-9
+} -result 1
+test score-no-reference {a table without 27 C fails} -body {
+    pick::score [temps -40 125] {1.0 2.0}
+} -returnCodes error -match glob -result {*no 27 C row*}
+test score-short {fewer errors than rows fails} -body {
+    pick::score [temps -40 27 125] {1.0 2.0}
+} -returnCodes error -match glob -result {*rows*}
+
 # table and sweep
 test sweep-known {the made-up table's exact point is found} -body {
     set rows [pick::read_table [file join $here cases pick_known.csv]]

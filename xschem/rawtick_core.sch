@@ -10,6 +10,7 @@ C {iopin.sym} -400 80 0 0 {name=p3 lab=VPS}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=VCTRL}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 C {opin.sym} -400 200 0 0 {name=p6 lab=RING}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=RUN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSP1 W=3 L=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1a lab=VREG}
 C {lab_pin.sym} -20 0 0 0 {name=l1b lab=VCTRL}
@@ -33,7 +34,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l4a lab=ns1}
 C {lab_pin.sym} -20 600 0 0 {name=l4b lab=VBN}
 C {lab_pin.sym} 20 630 0 1 {name=l4c lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l4d lab=VSS}
-T {W 3 L 14: mirrors the bias leg 1:1} 130 580 0 0 0.2 0.2 {}
+T {W 3 L 14: half of the bias leg} 130 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MSP2 W=3 L=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5a lab=VREG}
 C {lab_pin.sym} 680 0 0 0 {name=l5b lab=VCTRL}
@@ -130,24 +131,24 @@ C {lab_pin.sym} 2780 600 0 0 {name=l20b lab=VBN}
 C {lab_pin.sym} 2820 630 0 1 {name=l20c lab=VSS}
 C {lab_pin.sym} 2820 600 0 1 {name=l20d lab=VSS}
 T {as stage 1} 2930 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MBP W=3 L=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MBP W=6 L=14 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l21a lab=VREG}
 C {lab_pin.sym} 3480 0 0 0 {name=l21b lab=VCTRL}
 C {lab_pin.sym} 3520 30 0 1 {name=l21c lab=VBN}
 C {lab_pin.sym} 3520 0 0 1 {name=l21d lab=VREG}
-T {bias leg, same as the starving PMOS} 3630 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MBN W=3 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bias leg, two starving PMOS fingers: same current density, half the impedance at VBN} 3630 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MBN W=6 L=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 570 0 1 {name=l22a lab=VBN}
 C {lab_pin.sym} 3480 600 0 0 {name=l22b lab=VBN}
 C {lab_pin.sym} 3520 630 0 1 {name=l22c lab=VSS}
 C {lab_pin.sym} 3520 600 0 1 {name=l22d lab=VSS}
-T {diode for the NMOS starving gates} 3630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=50 L=8 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode for the NMOS starving gates, two fingers: VBN settles in about 0.25 us under the ring's kickback; four fingers straighten the ring's VCTRL(T) more than the sensor can follow} 3630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=50 L=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l23a lab=VTHRM}
 C {lab_pin.sym} -20 1000 0 0 {name=l23b lab=VPS}
 C {lab_pin.sym} 20 1030 0 1 {name=l23c lab=VPS}
 C {lab_pin.sym} 20 1000 0 1 {name=l23d lab=VTHRM}
-T {400 um^2 mismatch floor, L 8 sets its share of the corner shift, own well at VTHRM} 130 980 0 0 0.2 0.2 {}
+T {L 20, the longest bin: VPS(T) straightest against the ring's need (pick score 3.1 % at L 12, 2.1 % at L 20); 1000 um^2 over the 400 um^2 floor; own well at VTHRM} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=19.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l24a lab=VPS}
 C {lab_pin.sym} 680 1000 0 0 {name=l24b lab=VSS}
@@ -192,3 +193,9 @@ C {lab_pin.sym} 4180 600 0 0 {name=l6r14 lab=VBN}
 C {lab_pin.sym} 4220 630 0 1 {name=l6r15 lab=VSS}
 C {lab_pin.sym} 4220 600 0 1 {name=l6r16 lab=VSS}
 T {as the ring} 4330 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 200 0 0 {name=MKP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 170 0 1 {name=lk1 lab=VREG}
+C {lab_pin.sym} 4880 200 0 0 {name=lk2 lab=RUN}
+C {lab_pin.sym} 4920 230 0 1 {name=lk3 lab=n1}
+C {lab_pin.sym} 4920 200 0 1 {name=lk4 lab=VREG}
+T {start kick: holds n1 high while RUN is low, so the ring leaves its balanced point at release; smallest device, least load on n1} 5030 180 0 0 0.2 0.2 {}
