@@ -29,13 +29,13 @@ set temperature_list = ( -40 -15 10 27 60 90 125 )
 set frequency_list = ( )
 foreach temperature $temperature_list
   option temp=$temperature
-  tran 0.1n 2u
+  tran 0.15n 3.6u
   let threshold = v(dvdd)[0] / 2
   let first = -1
   let last = -1
   let frequency = 0
-  meas tran first when v(clk)=$&threshold rise=1 from=0.4u
-  meas tran last when v(clk)=$&threshold rise=31 from=0.4u
+  meas tran first when v(clk)=$&threshold rise=1 from=2u
+  meas tran last when v(clk)=$&threshold rise=31 from=2u
   if first > 0 and last > first
     let frequency = 30 / (last - first)
   end

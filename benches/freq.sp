@@ -39,7 +39,7 @@ echo "op_vctrl_v = $&vctrl"
 echo "op_overdrive_v = $&overdrive"
 
 * VBN and the op-amp take about 2 us to settle once the ring runs
-tran 0.15n 3.2u
+tran 0.15n 3.6u
 let threshold = v(dvdd)[0] / 2
 let first = -1
 let last = -1

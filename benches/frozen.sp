@@ -38,7 +38,7 @@ set held_value = 0
 set held_freq_value = 0
 foreach hold_resistance 1e12 1
   alter rhold = $hold_resistance
-  tran 0.15n 3.2u
+  tran 0.15n 3.6u
   let threshold = v(dvdd)[0] / 2
   let first = -1
   let last = -1

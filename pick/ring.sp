@@ -4,7 +4,8 @@
 .include @ROOT@/build/xschem/rawtick_shifter.spice
 .temp @TEMP@
 
-vreg vreg 0 1.5
+* the regulator holds VREG 1.5 mV above its 1.5 V design value at tt (freq run)
+vreg vreg 0 1.5015
 vthrm vthrm 0 2.3
 vctrl vctrl 0 0.3
 xcore vreg vthrm vps vctrl 0 ring vreg rawtick_core

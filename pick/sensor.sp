@@ -3,7 +3,8 @@
 .include @ROOT@/build/xschem/rawtick_core.spice
 .temp @TEMP@
 
-vreg vreg 0 1.5
+* the regulator holds VREG 1.5 mV above its 1.5 V design value at tt (freq run)
+vreg vreg 0 1.5015
 vthrm vthrm 0 2.3
 xcore vreg vthrm vps vreg 0 ring vreg rawtick_core
 

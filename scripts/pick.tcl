@@ -174,7 +174,8 @@ proc pick::errors {rows thermal offset} {
     return $result
 }
 
-# Grid sweep; the lowest worst error wins, the first point on a tie
+# Grid sweep, then a finer grid around its best point; the lowest score wins, the
+# earlier point on a tie
 # The drift row and the typical row both allow 3 %: a point scores the larger of its
 # worst |e(T) - e(27 C)| and its |e(27 C)|, errors in % of 25 MHz.
 proc pick::score {rows errors} {
@@ -211,6 +212,24 @@ proc pick::sweep {rows} {
         }
     }
     if {$best eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
+    # one step each way around the best point, at a tenth of the step: an offset step
+    # alone moves VCTRL by about 3 mV, over 1 % of frequency
+    lassign $best tcentre ocentre
+    for {set i -10} {$i <= 10} {incr i} {
+        set thermal [expr {$tcentre + $i * $tstep / 10.0}]
+        if {$thermal < $tfirst - 1e-9 || $thermal > $tlast + 1e-9} continue
+        for {set j -10} {$j <= 10} {incr j} {
+            set offset [expr {$ocentre + $j * $ostep / 10.0}]
+            if {$offset < $ofirst - 1e-9 || $offset > $olast + 1e-9} continue
+            set errors [errors $rows $thermal $offset]
+            if {$errors eq {}} continue
+            set value [score $rows $errors]
+            if {$value < $bestworst} {
+                set bestworst $value
+                set best [list $thermal $offset]
+            }
+        }
+    }
     return [list {*}$best $bestworst]
 }
 

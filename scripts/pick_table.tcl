@@ -16,7 +16,7 @@ puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 close $handle
 
 # expected VCTRL for 25 MHz, only to place the seven ring runs
-proc guess {temp} { expr {0.255 + ($temp - 27) * 1.45e-3} }
+proc guess {temp} { expr {0.168 + ($temp - 27) * 1.95e-3} }
 
 proc deck {name temp} {
     global root library folder

@@ -17,18 +17,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l1b lab=VCTRL}
 C {lab_pin.sym} 20 30 0 1 {name=l1c lab=ps1}
 C {lab_pin.sym} 20 0 0 1 {name=l1d lab=VREG}
 T {W 3 L 14: 42 um^2 over the 40 um^2 floor, Vov 0.2 V at 27 C} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MIP1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MIP1 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l2a lab=ps1}
 C {lab_pin.sym} -20 200 0 0 {name=l2b lab=n5}
 C {lab_pin.sym} 20 230 0 1 {name=l2c lab=n1}
 C {lab_pin.sym} 20 200 0 1 {name=l2d lab=VREG}
-T {W 4 L 0.35: standard Vt, so the inverter pair is never both on mid-swing} 130 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIN1 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 6 L 0.35: standard Vt, so the inverter pair is never both on mid-swing; W 6 rather than 4 bends the ring's VCTRL(T) need from convex to the sensor's concave (hsa ring runs: bow at 27 C -6.9 mV at W 4, +3.5 mV at W 6)} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIN1 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l3a lab=n1}
 C {lab_pin.sym} -20 400 0 0 {name=l3b lab=n5}
 C {lab_pin.sym} 20 430 0 1 {name=l3c lab=ns1}
 C {lab_pin.sym} 20 400 0 1 {name=l3d lab=VSS}
-T {W 2 L 0.35: trip point near the middle of the swing} 130 380 0 0 0.2 0.2 {}
+T {W 3 L 0.35: half of MIP1, trip point near the middle of the swing} 130 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSN1 W=3 L=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l4a lab=ns1}
 C {lab_pin.sym} -20 600 0 0 {name=l4b lab=VBN}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 680 0 0 0 {name=l5b lab=VCTRL}
 C {lab_pin.sym} 720 30 0 1 {name=l5c lab=ps2}
 C {lab_pin.sym} 720 0 0 1 {name=l5d lab=VREG}
 T {starving, as stage 1} 830 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MIP2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MIP2 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l6a lab=ps2}
 C {lab_pin.sym} 680 200 0 0 {name=l6b lab=n1}
 C {lab_pin.sym} 720 230 0 1 {name=l6c lab=n2}
 C {lab_pin.sym} 720 200 0 1 {name=l6d lab=VREG}
 T {as stage 1} 830 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MIN2 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MIN2 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l7a lab=n2}
 C {lab_pin.sym} 680 400 0 0 {name=l7b lab=n1}
 C {lab_pin.sym} 720 430 0 1 {name=l7c lab=ns2}
@@ -65,13 +65,13 @@ C {lab_pin.sym} 1380 0 0 0 {name=l9b lab=VCTRL}
 C {lab_pin.sym} 1420 30 0 1 {name=l9c lab=ps3}
 C {lab_pin.sym} 1420 0 0 1 {name=l9d lab=VREG}
 T {starving, as stage 1} 1530 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MIP3 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MIP3 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l10a lab=ps3}
 C {lab_pin.sym} 1380 200 0 0 {name=l10b lab=n2}
 C {lab_pin.sym} 1420 230 0 1 {name=l10c lab=n3}
 C {lab_pin.sym} 1420 200 0 1 {name=l10d lab=VREG}
 T {as stage 1} 1530 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MIN3 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MIN3 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l11a lab=n3}
 C {lab_pin.sym} 1380 400 0 0 {name=l11b lab=n2}
 C {lab_pin.sym} 1420 430 0 1 {name=l11c lab=ns3}
@@ -89,13 +89,13 @@ C {lab_pin.sym} 2080 0 0 0 {name=l13b lab=VCTRL}
 C {lab_pin.sym} 2120 30 0 1 {name=l13c lab=ps4}
 C {lab_pin.sym} 2120 0 0 1 {name=l13d lab=VREG}
 T {starving, as stage 1} 2230 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MIP4 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=MIP4 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l14a lab=ps4}
 C {lab_pin.sym} 2080 200 0 0 {name=l14b lab=n3}
 C {lab_pin.sym} 2120 230 0 1 {name=l14c lab=n4}
 C {lab_pin.sym} 2120 200 0 1 {name=l14d lab=VREG}
 T {as stage 1} 2230 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MIN4 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MIN4 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 1 {name=l15a lab=n4}
 C {lab_pin.sym} 2080 400 0 0 {name=l15b lab=n3}
 C {lab_pin.sym} 2120 430 0 1 {name=l15c lab=ns4}
@@ -113,13 +113,13 @@ C {lab_pin.sym} 2780 0 0 0 {name=l17b lab=VCTRL}
 C {lab_pin.sym} 2820 30 0 1 {name=l17c lab=ps5}
 C {lab_pin.sym} 2820 0 0 1 {name=l17d lab=VREG}
 T {starving, as stage 1} 2930 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MIP5 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MIP5 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 1 {name=l18a lab=ps5}
 C {lab_pin.sym} 2780 200 0 0 {name=l18b lab=n4}
 C {lab_pin.sym} 2820 230 0 1 {name=l18c lab=n5}
 C {lab_pin.sym} 2820 200 0 1 {name=l18d lab=VREG}
 T {as stage 1} 2930 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MIN5 W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MIN5 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l19a lab=n5}
 C {lab_pin.sym} 2780 400 0 0 {name=l19b lab=n4}
 C {lab_pin.sym} 2820 430 0 1 {name=l19c lab=ns5}
@@ -143,12 +143,12 @@ C {lab_pin.sym} 3480 600 0 0 {name=l22b lab=VBN}
 C {lab_pin.sym} 3520 630 0 1 {name=l22c lab=VSS}
 C {lab_pin.sym} 3520 600 0 1 {name=l22d lab=VSS}
 T {diode for the NMOS starving gates, two fingers: VBN settles in about 0.25 us under the ring's kickback; four fingers straighten the ring's VCTRL(T) more than the sensor can follow} 3630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=50 L=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=70 L=20 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l23a lab=VTHRM}
 C {lab_pin.sym} -20 1000 0 0 {name=l23b lab=VPS}
 C {lab_pin.sym} 20 1030 0 1 {name=l23c lab=VPS}
 C {lab_pin.sym} 20 1000 0 1 {name=l23d lab=VTHRM}
-T {L 20, the longest bin: VPS(T) straightest against the ring's need (pick score 3.1 % at L 12, 2.1 % at L 20); 1000 um^2 over the 400 um^2 floor; own well at VTHRM} 130 980 0 0 0.2 0.2 {}
+T {L 20, the longest bin: VPS(T) straightest against the ring's need; W 70 lifts the picked thermal gain off its 1.0 floor (predicted score 2.44 % at W 50, 2.19 % at W 70, 3.13 % at W 100); 1400 um^2 over the 400 um^2 floor; own well at VTHRM} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=19.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l24a lab=VPS}
 C {lab_pin.sym} 680 1000 0 0 {name=l24b lab=VSS}

@@ -31,12 +31,12 @@ C {lab_pin.sym} 1100 0 0 0 {name=l9 lab=bias}
 C {lab_pin.sym} 1140 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 1140 0 0 1 {name=l11 lab=VSS}
 T {twice MB: 4 uA tail} 1250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MK W=20 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MK W=40 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l12 lab=OUT}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=bias}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l15 lab=VSS}
-T {five times MB: 10 uA, saturated down to 0.15 V} 130 180 0 0 0.2 0.2 {}
+T {ten times MB: 20 uA, so that in triode near 30 mV it still sinks the 8 uA of the feedback divider and the replica (at 10 uA VCTRL stopped at 50 mV, -40 C)} 130 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MIP W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 170 0 1 {name=l16 lab=first}
 C {lab_pin.sym} 540 200 0 0 {name=l17 lab=VPS}
