@@ -8,7 +8,7 @@ LEAVES := rawtick_regulator rawtick_ctat rawtick_opamp rawtick_core rawtick_shif
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawtick.toml
 
-.PHONY: all netlists sim pick test clean
+.PHONY: all netlists sim pick sensor test clean
 all: netlists sequencer
 
 netlists: $(NETLISTS)
@@ -30,9 +30,14 @@ pick: netlists
 	tclsh scripts/pick_table.tcl
 	tclsh scripts/pick_resistors.tcl
 
+# sensor transfer at its worst corner, sf and -40 C, recorded
+sensor: netlists
+	tclsh scripts/sensor_corner.tcl sf -40 > runs/sensor_sf_-40.csv.new
+	mv runs/sensor_sf_-40.csv.new runs/sensor_sf_-40.csv
+
 test: all
 	tclsh tests/pick.test
 	tclsh tests/measure.test
 
 clean:
-	rm -rf build runs/pick
+	rm -rf build runs/pick runs/sensor

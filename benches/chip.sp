@@ -1,19 +1,23 @@
-* Rawtick chip bench: three wakes with the sequencer in d_cosim, the last ended by a reset during a CLK high pulse
+* Rawtick chip bench: five EN pulses with the sequencer in d_cosim, the last ended by a reset during a CLK high pulse
 .include $ROOT/spice/rawtick_trim.spice
 .include $ROOT/spice/rawtick_analog.spice
 .include $ROOT/spice/rawtick.spice
 .include $ROOT/spice/rawtick_sequencer_cosim.spice
 
-* schedule: a wake from rest, then re-enables after 20 ns, 200 ns and 5 us off; the last
-* wake ends in a reset during a CLK high pulse
+* schedule: a wake from rest, re-enables after 20 ns and 200 ns off, the second of them a
+* dropout of 3 us before READY, then re-enables after 200 ns and 5 us off. The last wake
+* ends in a reset during a CLK high pulse. Full wakes hold EN long enough that a late
+* READY is still measured.
 .param t_wake1 = 0.3u
-.param t_off1 = {t_wake1 + 9u}
+.param t_off1 = {t_wake1 + 14u}
 .param t_wake2 = {t_off1 + 20n}
-.param t_off2 = {t_wake2 + 3u}
+.param t_off2 = {t_wake2 + 12u}
 .param t_wake3 = {t_off2 + 200n}
-.param t_off3 = {t_wake3 + 9u}
-.param t_wake4 = {t_off3 + 5u}
-.param t_reset = {t_wake4 + 8.8u}
+.param t_off3 = {t_wake3 + 3u}
+.param t_wake4 = {t_off3 + 200n}
+.param t_off4 = {t_wake4 + 14u}
+.param t_wake5 = {t_off4 + 5u}
+.param t_reset = {t_wake5 + 13.5u}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -23,7 +27,8 @@ rref vref_source vref 10k
 
 * EN and RST_N schedule, then a reset armed at t_reset that lands 5 ns after a CLK rise
 ven_plan en_plan 0 pwl(0 0 {t_wake1} 0 {t_wake1+1n} 1 {t_off1} 1 {t_off1+1n} 0 {t_wake2} 0 {t_wake2+1n} 1
-+ {t_off2} 1 {t_off2+1n} 0 {t_wake3} 0 {t_wake3+1n} 1 {t_off3} 1 {t_off3+1n} 0 {t_wake4} 0 {t_wake4+1n} 1)
++ {t_off2} 1 {t_off2+1n} 0 {t_wake3} 0 {t_wake3+1n} 1 {t_off3} 1 {t_off3+1n} 0 {t_wake4} 0 {t_wake4+1n} 1
++ {t_off4} 1 {t_off4+1n} 0 {t_wake5} 0 {t_wake5+1n} 1)
 vrst_plan rst_plan 0 pwl(0 0 0.1u 0 {0.1u+1n} 1)
 varm arm 0 pwl(0 0 {t_reset} 0 {t_reset+1n} 1)
 aplan [en_plan rst_plan arm clk] [en_digital rst_digital arm_digital clk_digital] stimulus_adc
@@ -51,7 +56,7 @@ cready ready 0 20f
 .control
 set num_threads=1
 save clk ready en rst_n dvdd xchip.xanalog.vreg xchip.xanalog.vctrl xchip.clk_raw xchip.analog_en xchip.xanalog.enl
-tran 0.2n 36.8u
+tran 0.2n 63.8u
 
 let threshold = v(dvdd)[0] / 2
 let nominal = 25e6
@@ -59,10 +64,10 @@ let end_time = time[length(time) - 1]
 let wake_worst = 0
 let wakes_measured = 0
 
-* each EN rise: READY must be high when EN next falls; the wake time runs to the last
-* READY rise before that, or is zero where READY never dropped
+* each EN rise but the dropout: READY must be high when EN next falls; the wake time runs
+* to the last READY rise before that, or is zero where READY never dropped
 let wake = 1
-while wake <= 4
+while wake <= 5
   let en_rise = -1
   let en_fall = -1
   let ready_rise = -1
@@ -89,6 +94,10 @@ while wake <= 4
       let last_rise = ready_rise
       let count = count + 1
     end
+    if wake = 3
+      let dropout_ready_rises = count - 1
+      echo "wake 3 is the dropout, with $&dropout_ready_rises READY rises"
+    else
     if ready_end > threshold
       if last_rise > en_rise
         let wake_time = last_rise - en_rise
@@ -106,6 +115,7 @@ while wake <= 4
       let wakes_measured = wakes_measured + 1
     else
       echo "wake $&wake: READY low when EN fell"
+    end
     end
   else
     echo "wake $&wake: no EN rise"

@@ -20,7 +20,7 @@ cload clk 0 50f
 cnext clk_next 0 5f
 
 * VCTRL hold at the running tt value of the frequency bench (run_vctrl_v)
-.param vctrl_frozen = 0.2589
+.param vctrl_frozen = 0.1668
 vhold hold 0 {vctrl_frozen}
 rhold hold xanalog.vctrl 1
 
@@ -38,15 +38,21 @@ set held_value = 0
 set held_freq_value = 0
 foreach hold_resistance 1e12 1
   alter rhold = $hold_resistance
+
+  * held and cold, the ring can run near 10 MHz: ten cycles fit where thirty do not
+  let last_rise = 31
+  if $hold_resistance < 1e6
+    let last_rise = 11
+  end
   tran 0.15n 3.6u
   let threshold = v(dvdd)[0] / 2
   let first = -1
   let last = -1
   meas tran first when v(clk)=$&threshold rise=1 from=2u
-  meas tran last when v(clk)=$&threshold rise=31 from=2u
+  meas tran last when v(clk)=$&threshold rise=$&last_rise from=2u
   if first > 0 and last > first
     meas tran run_vctrl avg v(xanalog.vctrl) from=$&first to=$&last
-    let frequency = 30 / (last - first) / 1e6
+    let frequency = (last_rise - 1) / (last - first) / 1e6
     if $hold_resistance > 1e6
       set live_value = "$&run_vctrl"
       set live_freq_value = "$&frequency"

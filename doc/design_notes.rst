@@ -17,3 +17,149 @@ little gain. Standard-Vt devices (pfet_01v8 W = 4 um, nfet_01v8 W = 2 um, both
 L = 0.35 um) leave almost no input range where both conduct. Every ring run
 of ``make pick`` (three VCTRL values at each of seven temperatures, tt)
 now oscillates, at 18 to 30 MHz.
+
+Ring runs differ between plain ngspice and the sign-off
+-------------------------------------------------------
+
+The first pick table came from plain ngspice runs, and the picked trim put the
+freq bench several per cent off 25 MHz. The sign-off runs ngspice with HSPICE
+compatibility (``set ngbehavior=hsa`` in the ``.spiceinit`` of each run
+folder), which changes how the kit's models are read and moves the ring by a
+few per cent. ``scripts/pick_table.tcl`` now writes the same ``.spiceinit``
+into its run folder and fails when ngspice does not report the compatibility
+modes ``hs a``.
+
+Frequency measured before the chain settled
+-------------------------------------------
+
+With the window starting at the first CLK edge, the freq bench read a ring
+that was still speeding up. After the operating point and the kick, VCTRL and
+the ring's supply current take about 2 us to settle, so freq, drift and
+frozen measure 30 rises from 2 us. At 3.2 us of transient the 30th rise fell
+outside the run on cold corners, so the transient is 3.6 us.
+
+Bias leg kicked by the ring
+---------------------------
+
+The NMOS starving devices share their gate node VBN with the diode MBN of the
+bias mirror. Each ring edge couples into VBN through the gate capacitance of
+the five long devices. With MBP and MBN at W = 3 um and one finger, VBN was
+still recovering from the ring's start when the measurement window opened.
+Two fingers of W = 6 um settle it in about 0.25 us. Four fingers settle it
+faster, but straighten the ring's VCTRL(T) more than the sensor can follow.
+
+Ring did not start from the operating point
+-------------------------------------------
+
+A balanced ring has an operating point with every node at mid-rail, and the
+transient can sit there for microseconds. At wake the op-amp releases VCTRL
+from VREG, and the small pull-up MKP on one ring node, driven by the start
+timer, kicks the ring off its balanced point at the moment of release. The
+benches that start from the operating point kick one ring node with ``.ic``.
+
+Drift at 125 C and the ring's temperature need
+----------------------------------------------
+
+The drift bench first gave more than 3 % at 125 C with the picked trim. The
+picker fits the sensor chain's VCTRL(T) to the VCTRL that the ring needs for
+25 MHz, and the two curves bend the opposite way. The chain is concave
+because of the curvature of VEB, while M1's VSG is linear in temperature. The
+ring's need was convex (6.9 mV below the line through -40 C and 125 C, at
+27 C), because the ring is partly limited by its inverters. The starving PMOS
+runs in triode with about 0.15 V across it, and the inverters' gate
+capacitance sits on its drain. Attempts, with the bow at 27 C and VCTRL at
+-40, 27 and 125 C, all at tt in hsa mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the ring
+     - Bow at 27 C
+     - VCTRL for 25 MHz
+   * - inverters W = 4 / 2 um (first cut)
+     - -6.9 mV
+     - 0.138, 0.247, 0.423 V
+   * - NMOS starving W = 6 um
+     - -13.5 mV
+     -
+   * - NMOS bias W = 12 um
+     - +1.0 mV
+     - 0.012 V at -40 C
+   * - inverters W = 2 / 1 um
+     - -27.7 mV
+     -
+   * - inverters W = 6 / 3 um (kept)
+     - +3.5 mV
+     - 0.034, 0.169, 0.357 V
+   * - inverters W = 8 / 4 um
+     - VCTRL too low cold
+     -
+   * - lvt inverters
+     - ring erratic
+     -
+   * - VREG 1.6 V, inverters 6 / 3 um
+     - -1.8 mV
+     - 0.162, 0.287, 0.475 V
+   * - VREG 1.6 V, inverters 8 / 4 um
+     - +3.3 mV
+     - 0.057, 0.211, 0.43 V
+
+Inverters of W = 6 / 3 um bend the need to the sensor's side, and M1 at
+W = 70 um lifts the picked thermal gain off its lower bound. The drift bench
+gives 2.20 % at 125 C (signoff sim drift, tt, schematic). The price is VCTRL:
+29 mV at -40 C at tt, so a slow corner has no room below it. A 1.6 V rail
+keeps VCTRL at 0.16 V when cold, and is the next step for the corners.
+
+Op-amp output floor
+-------------------
+
+At -40 C VCTRL stopped at 50 mV, above the 29 mV the ring needs. The output
+stage's NMOS (MK, 10 uA) also sinks the feedback divider (about 5.7 uA) and
+the replica's current (1.9 uA), and in triode near 50 mV it had nothing
+left. MK at W = 40 um, 20 uA, reaches 29 mV.
+
+Pick grid too coarse
+--------------------
+
+The picker's grid step of thermal gain moved the predicted worst error by
+about 0.3 %, so two neighbouring points could differ more than the residual
+itself. The sweep now refines one coarse step on each side of the best point
+at a tenth of the step.
+
+First wake took over 12 us
+--------------------------
+
+With M1 at W = 70 um, L = 20 um the first wake from rest did not reach READY
+within 11 us at tt (plain ngspice run of the chip bench's first wake). When
+VTHRM comes up, M1's gate capacitance (4.5 pF) drags VPS up to 1.68 V, and
+only the sensor's 87 nA brings it back, with a time constant of about 2.2 us.
+VCTRL follows VPS times 2.2, so the ring ran slowly for microseconds. Each change
+below was tried on the same run, times from EN:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - EN to READY
+     - VCTRL settled
+   * - none
+     - over 10.7 us
+     - after 11 us
+   * - PMOS clamp on VPS while RUN is low
+     - 7.0 us
+     - after 9 us, from below, so READY came while VCTRL was still 0.1 V low
+   * - M1 at W = 40 um, L = 10 um (400 um^2, 1.3 pF)
+     - 8.4 us
+     - 7 us
+   * - the same, release switch MS four times wider
+     - 7.2 us
+     - 5.5 us
+   * - the same, start timer 2 us instead of 3 us
+     - 5.9 us
+     - 5 us
+
+The last line is the design. M1 keeps the area floor of its mismatch budget,
+and W/L = 4 keeps its current density near the earlier one, so the pick moved
+little (predicted score 2.44 %). Twice the sensor current as well halved the
+time constant again, but pushed the picked thermal gain onto its lower bound
+(predicted score 8.85 %).

@@ -24,8 +24,9 @@ Findings
      - VTHRM near 2.0 V at 27 C leaves M1 and M3 below threshold, so VPS
        stops tracking the PMOS threshold and sf, fs stay about 26 % off.
      - serious
-     - VTHRM is picked near 2 |Vtp| + 0.3 V: 2.34 V at 27 C and 2.51 V at
-       -40 C at tt (freq bench operating point).
+     - VTHRM is 2.25 V at 27 C and 2.37 V at -40 C at tt (freq bench
+       operating point). At sf and -40 C the sensor still tracks there
+       (see below).
      - Sensor transfer at sf and -40 C, run once outside CI and recorded
        below; frequency_corners.
    * - R2
@@ -38,16 +39,18 @@ Findings
      - VCTRL near 0.09 V at -40 C is below the op-amp's output range and
        starves the inverter PMOS too.
      - serious
-     - VCTRL is 0.16 V at tt and -40 C (freq bench). The inverter PMOS are
-       standard Vt (see the design notes), and the op-amp output reaches
-       0.15 V. At sf and -40 C the margin is not yet shown.
-     - tt operating-point table; frequency_corners at slow and sf.
+     - Not fixed. The inverter PMOS are standard Vt, and the op-amp output
+       reaches 29 mV, but the ring now needs 29 mV at tt and -40 C (freq
+       bench), so a slow corner has no room. A higher VREG is the planned
+       fix (design notes).
+     - tt operating-point table; frequency_corners at slow and fs, listed
+       in signoff/pending.
    * - R4
      - At fixed VCTRL the ring speeds up with heat, so a falling VCTRL makes
        drift worse.
      - serious
-     - VCTRL rises from 0.16 V at -40 C to 0.43 V at 125 C at tt, from
-       the CTAT through the sensor and op-amp.
+     - VCTRL rises from 29 mV at -40 C to 0.35 V at 125 C at tt, from
+       the CTAT through the sensor and op-amp (freq bench).
      - drift; frozen run (frozen_spread).
    * - R5
      - Ring nodes switch at 47 to 48 % duty before the shifter.
@@ -141,3 +144,14 @@ Findings
        runs far ahead of the loop. A block run outside CI gave peaks of
        1.501 to 1.524 V over the five corners.
      - vreg_peak at every corner (chip bench, limit 1.95 V).
+
+Sensor transfer at sf and -40 C
+-------------------------------
+
+``make sensor`` runs the sensor of rawtick_core alone at sf and -40 C, with
+VREG at 1.5 V and VTHRM swept from 1.8 to 2.9 V, and records
+``runs/sensor_sf_-40.csv``. The slope dVPS/dVTHRM is about 0.52 below
+VTHRM = 2.0 V, where M1 and M3 are weak, and rises to 0.72 at 2.35 V and
+0.79 at 2.5 V. At the -40 C operating point of tt (VTHRM = 2.37 V) VPS is
+1.278 V at sf against 1.293 V at tt (same deck, interpolated), so the sensor follows
+the slower PMOS there. The same run at tt gives a slope of 0.77 at 2.37 V.

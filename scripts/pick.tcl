@@ -21,6 +21,14 @@ namespace eval pick {
     # sweep grid
     variable thermal_range {1.0 3.0 0.01}
     variable offset_range {0.0 2.0 0.005}
+
+    # scores closer than this, in % of frequency, are a tie
+    variable tie 0.05
+
+    # the freq bench runs this far above the pick's ring runs at the same VCTRL, in %
+    # (tt, 27 C: 25.69 MHz at 0.1645 V against 25.60 MHz from the ring runs), because
+    # the ring's kickback rides on VCTRL behind the op-amp's release switch
+    variable bench_offset 0.35
 }
 
 # Linear interpolation, xs rising
@@ -174,11 +182,11 @@ proc pick::errors {rows thermal offset} {
     return $result
 }
 
-# Grid sweep, then a finer grid around its best point; the lowest score wins, the
-# earlier point on a tie
 # The drift row and the typical row both allow 3 %: a point scores the larger of its
-# worst |e(T) - e(27 C)| and its |e(27 C)|, errors in % of 25 MHz.
+# worst |e(T) - e(27 C)| and its |e(27 C)| as the freq bench will see it, errors in %
+# of 25 MHz.
 proc pick::score {rows errors} {
+    variable bench_offset
     if {[llength $rows] != [llength $errors]} { error "score: [llength $rows] rows, [llength $errors] errors" }
     set reference {}
     foreach row $rows value $errors {
@@ -188,49 +196,74 @@ proc pick::score {rows errors} {
     set drifts {}
     foreach value $errors { lappend drifts [expr {$value - $reference}] }
     set drift [expr {abs([lindex [worst $drifts] 1])}]
-    return [expr {max($drift, abs($reference))}]
+    return [expr {max($drift, abs($reference + $bench_offset))}]
 }
 
+# Points are {thermal offset score spread}, spread being the largest |e(T)|. The score
+# is often flat along the offset, so among the points that tie with the lowest score
+# the smallest spread wins, which centres the frequency over temperature. The earlier
+# point wins a full tie.
+proc pick::choose {points} {
+    variable tie
+    if {[llength $points] == 0} { error "choose: no points" }
+    set lowest Inf
+    foreach point $points {
+        if {[llength $point] != 4} { error "choose: not a point: $point" }
+        foreach value $point {
+            if {![string is double -strict $value]} { error "choose: not a number: $value" }
+        }
+        set lowest [expr {min($lowest, [lindex $point 2])}]
+    }
+    set best {}
+    foreach point $points {
+        if {[lindex $point 2] > $lowest + $tie} continue
+        if {$best eq {} || [lindex $point 3] < [lindex $best 3]} { set best $point }
+    }
+    return $best
+}
+
+proc pick::grid {rows thermals offsets} {
+    set points {}
+    foreach thermal $thermals {
+        foreach offset $offsets {
+            set errors [errors $rows $thermal $offset]
+            if {$errors eq {}} continue
+            set spread [expr {abs([lindex [worst $errors] 1])}]
+            lappend points [list $thermal $offset [score $rows $errors] $spread]
+        }
+    }
+    return $points
+}
+
+# Grid sweep, then a grid one step each way around its choice at a tenth of the step:
+# an offset step alone moves VCTRL by about 3 mV, over 1 % of frequency
 proc pick::sweep {rows} {
     variable thermal_range
     variable offset_range
     lassign $thermal_range tfirst tlast tstep
     lassign $offset_range ofirst olast ostep
-    set best {}
-    set bestworst Inf
+    set thermals {}
     for {set i 0} {$tfirst + $i * $tstep <= $tlast + 1e-9} {incr i} {
-        set thermal [expr {$tfirst + $i * $tstep}]
-        for {set j 0} {$ofirst + $j * $ostep <= $olast + 1e-9} {incr j} {
-            set offset [expr {$ofirst + $j * $ostep}]
-            set errors [errors $rows $thermal $offset]
-            if {$errors eq {}} continue
-            set value [score $rows $errors]
-            if {$value < $bestworst} {
-                set bestworst $value
-                set best [list $thermal $offset]
-            }
-        }
+        lappend thermals [expr {$tfirst + $i * $tstep}]
     }
-    if {$best eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
-    # one step each way around the best point, at a tenth of the step: an offset step
-    # alone moves VCTRL by about 3 mV, over 1 % of frequency
-    lassign $best tcentre ocentre
+    set offsets {}
+    for {set j 0} {$ofirst + $j * $ostep <= $olast + 1e-9} {incr j} {
+        lappend offsets [expr {$ofirst + $j * $ostep}]
+    }
+    set points [grid $rows $thermals $offsets]
+    if {$points eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
+    lassign [choose $points] tcentre ocentre
+
+    set thermals {}
+    set offsets {}
     for {set i -10} {$i <= 10} {incr i} {
         set thermal [expr {$tcentre + $i * $tstep / 10.0}]
-        if {$thermal < $tfirst - 1e-9 || $thermal > $tlast + 1e-9} continue
-        for {set j -10} {$j <= 10} {incr j} {
-            set offset [expr {$ocentre + $j * $ostep / 10.0}]
-            if {$offset < $ofirst - 1e-9 || $offset > $olast + 1e-9} continue
-            set errors [errors $rows $thermal $offset]
-            if {$errors eq {}} continue
-            set value [score $rows $errors]
-            if {$value < $bestworst} {
-                set bestworst $value
-                set best [list $thermal $offset]
-            }
-        }
+        if {$thermal >= $tfirst - 1e-9 && $thermal <= $tlast + 1e-9} { lappend thermals $thermal }
+        set offset [expr {$ocentre + $i * $ostep / 10.0}]
+        if {$offset >= $ofirst - 1e-9 && $offset <= $olast + 1e-9} { lappend offsets $offset }
     }
-    return [list {*}$best $bestworst]
+    lassign [choose [grid $rows $thermals $offsets]] thermal offset value
+    return [list $thermal $offset $value]
 }
 
 # Drawn lengths in um at W = 0.5 um; the totals are effective lengths.

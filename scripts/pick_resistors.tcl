@@ -12,7 +12,7 @@ lassign [pick::sweep $rows] thermal offset worst
 set lengths [pick::lengths $thermal $offset]
 pick::write_include $include $lengths
 
-puts [format "thermal gain %.3f, offset %.3f V, predicted score %.2f %% (larger of drift from 27 C and the 27 C error)" $thermal $offset $worst]
+puts [format "thermal gain %.3f, offset %.3f V, predicted score %.2f %% (larger of drift from 27 C and the 27 C error with the bench offset of $pick::bench_offset %%)" $thermal $offset $worst]
 foreach row $rows {
     set vctrl [pick::predict $row $thermal $offset]
     puts [format "  %5.0f C  VCTRL %.4f V  target %.4f V  error %+.2f %%" \

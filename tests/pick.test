@@ -51,6 +51,8 @@ test worst-garbled {a word among the values fails} -body { pick::worst {1.0 x} }
 
 # score: the larger of the drift from 27 C and the 27 C error
 proc temps {args} { lmap t $args { dict create temp $t } }
+set bench_offset $pick::bench_offset
+set pick::bench_offset 0.0
 test score-drift {drift from 27 C decides} -body {
     near [pick::score [temps -40 27 125] {2.0 -1.0 0.5}] 3.0 1e-9
 } -result 1
@@ -69,6 +71,40 @@ test score-no-reference {a table without 27 C fails} -body {
 test score-short {fewer errors than rows fails} -body {
     pick::score [temps -40 27 125] {1.0 2.0}
 } -returnCodes error -match glob -result {*rows*}
+test score-bench {the bench offset adds to the 27 C error} -body {
+    set pick::bench_offset 0.35
+    near [pick::score [temps -40 27 125] {2.0 2.5 2.0}] 2.85 1e-9
+} -cleanup { set pick::bench_offset 0.0 } -result 1
+test score-bench-sign {the bench offset shrinks a negative 27 C error} -body {
+    set pick::bench_offset 0.35
+    near [pick::score [temps -40 27 125] {-2.0 -2.5 -2.0}] 2.15 1e-9
+} -cleanup { set pick::bench_offset 0.0 } -result 1
+
+# choosing among grid points {thermal offset score spread}
+test choose-score {a lower score beyond the tie wins over a smaller spread} -body {
+    lindex [pick::choose {{1 0 2.0 1.0} {2 0 1.0 3.0}}] 0
+} -result 2
+test choose-score-reversed {the same, other order} -body {
+    lindex [pick::choose {{2 0 1.0 3.0} {1 0 2.0 1.0}}] 0
+} -result 2
+test choose-spread {within the tie the smaller spread wins} -body {
+    lindex [pick::choose {{1 0 1.00 3.0} {2 0 1.04 1.0}}] 0
+} -result 2
+test choose-spread-reversed {the same, other order} -body {
+    lindex [pick::choose {{2 0 1.04 1.0} {1 0 1.00 3.0}}] 0
+} -result 2
+test choose-tie {a full tie keeps the earlier point} -body {
+    list [lindex [pick::choose {{1 0 1.0 2.0} {2 0 1.0 2.0}}] 0] [lindex [pick::choose {{2 0 1.0 2.0} {1 0 1.0 2.0}}] 0]
+} -result {1 2}
+test choose-garbled {a word in a point fails} -body {
+    pick::choose {{1 0 x 2.0}}
+} -returnCodes error -match glob -result {*not a number*}
+test choose-short {a point without its spread fails} -body {
+    pick::choose {{1 0 1.0}}
+} -returnCodes error -match glob -result {*not a point*}
+test choose-empty {no points fail} -body {
+    pick::choose {}
+} -returnCodes error -match glob -result {*no points*}
 
 # table and sweep
 test sweep-known {the made-up table's exact point is found} -body {

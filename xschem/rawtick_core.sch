@@ -143,12 +143,12 @@ C {lab_pin.sym} 3480 600 0 0 {name=l22b lab=VBN}
 C {lab_pin.sym} 3520 630 0 1 {name=l22c lab=VSS}
 C {lab_pin.sym} 3520 600 0 1 {name=l22d lab=VSS}
 T {diode for the NMOS starving gates, two fingers: VBN settles in about 0.25 us under the ring's kickback; four fingers straighten the ring's VCTRL(T) more than the sensor can follow} 3630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=70 L=20 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=40 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l23a lab=VTHRM}
 C {lab_pin.sym} -20 1000 0 0 {name=l23b lab=VPS}
 C {lab_pin.sym} 20 1030 0 1 {name=l23c lab=VPS}
 C {lab_pin.sym} 20 1000 0 1 {name=l23d lab=VTHRM}
-T {L 20, the longest bin: VPS(T) straightest against the ring's need; W 70 lifts the picked thermal gain off its 1.0 floor (predicted score 2.44 % at W 50, 2.19 % at W 70, 3.13 % at W 100); 1400 um^2 over the 400 um^2 floor; own well at VTHRM} 130 980 0 0 0.2 0.2 {}
+T {W 40 L 10: 400 um^2, the mismatch floor, and 1.3 pF of gate at VPS, so VPS settles in about 1 us at wake (W 70 L 20 had 4.5 pF and a 2.2 us time constant at 87 nA, and the first wake took over 12 us); W/L 4 keeps the weak-inversion density of the pick (predicted score 2.44 %); own well at VTHRM} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=19.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l24a lab=VPS}
 C {lab_pin.sym} 680 1000 0 0 {name=l24b lab=VSS}

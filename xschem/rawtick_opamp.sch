@@ -100,12 +100,12 @@ C {lab_pin.sym} 1100 800 0 0 {name=l54 lab=RUN}
 C {lab_pin.sym} 1140 770 0 1 {name=l55 lab=VREG}
 C {lab_pin.sym} 1140 800 0 1 {name=l56 lab=VREG}
 T {holds the starving gates at VREG while the timer runs} 1250 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MS W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MS W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l57 lab=VCTRL}
 C {lab_pin.sym} -20 1000 0 0 {name=l58 lab=pass}
 C {lab_pin.sym} 20 1030 0 1 {name=l59 lab=OUT}
 C {lab_pin.sym} 20 1000 0 1 {name=l60 lab=VSS}
-T {half of MSR: VCTRL falls slower than the loop can follow} 130 980 0 0 0.2 0.2 {}
+T {twice MSR: VCTRL leaves VREG in about 0.3 us at release (at half of MSR it took 2 us and held READY back)} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1000 0 0 {name=MSR W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 970 0 1 {name=l61 lab=pass}
 C {lab_pin.sym} 540 1000 0 0 {name=l62 lab=pass}
@@ -129,11 +129,11 @@ C {lab_pin.sym} 540 1200 0 0 {name=l73 lab=waiting}
 C {lab_pin.sym} 580 1230 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 580 1200 0 1 {name=l75 lab=VSS}
 T {holds MS off during the wait} 690 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 1200 0 0 {name=RT W=0.5 L=1900 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1120 1200 0 0 {name=RT W=0.5 L=1300 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1120 1170 0 0 {name=l76 lab=VREG}
 C {lab_pin.sym} 1120 1230 0 0 {name=l77 lab=timer}
 C {lab_pin.sym} 1100 1200 0 0 {name=l78 lab=VSS}
-T {about 1.4 MOhm: 3 us wait with CT} 1250 1180 0 0 0.2 0.2 {}
+T {about 1 MOhm: 2 us wait with CT, after which VPS is within a few mV at tt} 1250 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=CT W=36 L=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} -20 1400 0 0 {name=l80 lab=timer}
