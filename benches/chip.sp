@@ -4,16 +4,16 @@
 .include $ROOT/spice/rawtick.spice
 .include $ROOT/spice/rawtick_sequencer_cosim.spice
 
-* schedule: a wake from rest, re-enables after 20 ns and 200 ns off, the second of them a
-* dropout of 3 us before READY, then re-enables after 200 ns and 5 us off. The last wake
-* ends in a reset during a CLK high pulse. Full wakes hold EN long enough that a late
-* READY is still measured.
+* schedule: a wake from rest; a re-enable 20 ns after it, while the analog is still on;
+* 400 ns off, so the analog goes off, then a dropout of 1.5 us that ends before the ring
+* starts; 200 ns off and a full wake; 5 us off and a last wake, which ends in a reset
+* during a CLK high pulse. Full wakes hold EN long enough that a late READY is measured.
 .param t_wake1 = 0.3u
 .param t_off1 = {t_wake1 + 14u}
 .param t_wake2 = {t_off1 + 20n}
 .param t_off2 = {t_wake2 + 12u}
-.param t_wake3 = {t_off2 + 200n}
-.param t_off3 = {t_wake3 + 3u}
+.param t_wake3 = {t_off2 + 400n}
+.param t_off3 = {t_wake3 + 1.5u}
 .param t_wake4 = {t_off3 + 200n}
 .param t_off4 = {t_wake4 + 14u}
 .param t_wake5 = {t_off4 + 5u}
@@ -56,7 +56,7 @@ cready ready 0 20f
 .control
 set num_threads=1
 save clk ready en rst_n dvdd xchip.xanalog.vreg xchip.xanalog.vctrl xchip.clk_raw xchip.analog_en xchip.xanalog.enl
-tran 0.2n 63.8u
+tran 0.2n 62.4u
 
 let threshold = v(dvdd)[0] / 2
 let nominal = 25e6

@@ -32,7 +32,10 @@ let clock_now = edge_rise
 while clock_now > 0
   let edge_next = -1
   let edge_fall = -1
-  meas tran edge_next when v(clk)=$&clock_level rise=1 from=$&clock_now+1e-12
+  * a search from just after an edge can return that edge again, a few ps early, by
+  * interpolation, so it starts a quarter of the nominal period later
+  let search_from = clock_now + 0.25 / nominal
+  meas tran edge_next when v(clk)=$&clock_level rise=1 from=$&search_from
   if edge_next <= clock_now
     break
   end
