@@ -105,10 +105,12 @@ capacitance sits on its drain. Attempts, with the bow at 27 C and VCTRL at
      - 0.057, 0.211, 0.43 V
 
 Inverters of W = 6 / 3 um bend the need to the sensor's side, and M1 at
-W = 70 um lifts the picked thermal gain off its lower bound. The drift bench
-gives 2.20 % at 125 C (signoff sim drift, tt, schematic). The price is VCTRL:
-29 mV at -40 C at tt, so a slow corner has no room below it. A 1.6 V rail
-keeps VCTRL at 0.16 V when cold, and is the next step for the corners.
+W = 70 um, L = 20 um lifted the picked thermal gain off its lower bound. The
+drift bench then gave 2.20 % at 125 C (signoff sim drift, tt, schematic). M1
+was later shrunk to W = 40 um, L = 10 um for the wake (below), and the drift
+bench gives 2.55 %. The price is VCTRL: 28 mV at -40 C at tt, so a slow
+corner has no room below it. A 1.6 V rail keeps VCTRL at 0.16 V when cold, and
+is the next step for the corners.
 
 Op-amp output floor
 -------------------
@@ -163,3 +165,33 @@ and W/L = 4 keeps its current density near the earlier one, so the pick moved
 little (predicted score 2.44 %). Twice the sensor current as well halved the
 time constant again, but pushed the picked thermal gain onto its lower bound
 (predicted score 8.85 %).
+
+Gated cycles cut short by a repeated edge
+-----------------------------------------
+
+The chip bench printed no gated_error_pct at tt, because the clock
+measurement stopped after 14 cycles of a window. A ``meas ... when ... rise=1``
+that starts 1 ps after an edge can return that same edge again, 12 ps early, by
+interpolation inside the time step, and the loop took that as the end of the
+clock. The search for the next rising edge now starts a quarter of the nominal
+period after the last one, and the tt run measures 923 gated cycles.
+
+Power bench timed out
+---------------------
+
+With the sequencer as kit-cell transistors the power bench had not finished
+after 20 minutes. The kit cells add about 600 devices, and each Newton
+iteration took about 6 ms against under 1 ms with d_cosim. Limiting the step to
+1 ns instead of 0.1 ns, and disabling at 11.3 us instead of 15.3 us, brings the
+run to about four minutes. Truncation error control still gives the ring's
+edges short steps, and the figures are averages over microseconds.
+
+Pick and bench disagree by 0.35 %
+---------------------------------
+
+The freq bench at tt ran at 25.69 MHz where the pick's ring runs gave
+25.60 MHz for the same VCTRL, and the pick had put the 27 C error level with
+the drift, so the typical row had only 0.06 MHz left. The ring's kickback
+rides on VCTRL behind the op-amp's release switch, which the pick's ideal
+VCTRL source lacks. The pick now adds this offset to its 27 C term, and the
+freq bench gives 25.55 MHz and a drift of 2.55 %.

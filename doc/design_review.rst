@@ -24,7 +24,7 @@ Findings
      - VTHRM near 2.0 V at 27 C leaves M1 and M3 below threshold, so VPS
        stops tracking the PMOS threshold and sf, fs stay about 26 % off.
      - serious
-     - VTHRM is 2.25 V at 27 C and 2.37 V at -40 C at tt (freq bench
+     - VTHRM is 2.22 V at 27 C and 2.35 V at -40 C at tt (freq bench
        operating point). At sf and -40 C the sensor still tracks there
        (see below).
      - Sensor transfer at sf and -40 C, run once outside CI and recorded
@@ -40,7 +40,7 @@ Findings
        starves the inverter PMOS too.
      - serious
      - Not fixed. The inverter PMOS are standard Vt, and the op-amp output
-       reaches 29 mV, but the ring now needs 29 mV at tt and -40 C (freq
+       reaches about 20 mV, but the ring needs 28 mV at tt and -40 C (freq
        bench), so a slow corner has no room. A higher VREG is the planned
        fix (design notes).
      - tt operating-point table; frequency_corners at slow and fs, listed
@@ -49,7 +49,7 @@ Findings
      - At fixed VCTRL the ring speeds up with heat, so a falling VCTRL makes
        drift worse.
      - serious
-     - VCTRL rises from 29 mV at -40 C to 0.35 V at 125 C at tt, from
+     - VCTRL rises from 28 mV at -40 C to 0.35 V at 125 C at tt, from
        the CTAT through the sensor and op-amp (freq bench).
      - drift; frozen run (frozen_spread).
    * - R5
@@ -69,8 +69,9 @@ Findings
      - At wake the op-amp output starts at VSS, the ring races and READY
        rises out of band.
      - serious
-     - The op-amp's start timer holds VCTRL at VREG until about 3 us after
-       VREG is up, so the ring is silent and then starts slow.
+     - The op-amp's start timer holds VCTRL at VREG until about 2 us after
+       VREG is up, so the ring is silent and then starts slow. M1 is kept
+       small enough (1.3 pF) that VPS has settled by then (design notes).
      - wake_time and wake_edges at every corner (chip bench).
    * - R8
      - One well for M1 and the starving PMOS forward-biases M1 or gives the
@@ -132,8 +133,9 @@ Findings
      - serious
      - ENL_B discharges the timer capacitor in a few ns and holds it
        discharged, so every wake waits the full time.
-     - chip bench: re-enables after 20 ns, 5 us and 1 us off, under
-       wake_time and wake_edges.
+     - chip bench: re-enables after 20 ns (the analog stays on), 400 ns
+       followed by a 1.5 us dropout that ends before the ring starts,
+       200 ns and 5 us, under wake_time and wake_edges.
    * - S3
      - At wake the OTA slews the pass gate down and VREG can overshoot far
        above the 1.8 V devices' 1.95 V rating.
@@ -141,17 +143,17 @@ Findings
      - The regulator's boost pulls the pass gate down only until VREG
        passes about one NMOS threshold. The rest of the rise is slewed by
        the OTA's tail into its Miller capacitor, so the pass device never
-       runs far ahead of the loop. A block run outside CI gave peaks of
-       1.501 to 1.524 V over the five corners.
+       runs far ahead of the loop. The chip bench gives peaks of 1.503 to
+       1.517 V over the five corners, every wake included (schematic).
      - vreg_peak at every corner (chip bench, limit 1.95 V).
 
 Sensor transfer at sf and -40 C
 -------------------------------
 
 ``make sensor`` runs the sensor of rawtick_core alone at sf and -40 C, with
-VREG at 1.5 V and VTHRM swept from 1.8 to 2.9 V, and records
+VREG at 1.5015 V and VTHRM swept from 1.8 to 2.9 V, and records
 ``runs/sensor_sf_-40.csv``. The slope dVPS/dVTHRM is about 0.52 below
 VTHRM = 2.0 V, where M1 and M3 are weak, and rises to 0.72 at 2.35 V and
-0.79 at 2.5 V. At the -40 C operating point of tt (VTHRM = 2.37 V) VPS is
-1.278 V at sf against 1.293 V at tt (same deck, interpolated), so the sensor follows
-the slower PMOS there. The same run at tt gives a slope of 0.77 at 2.37 V.
+0.79 at 2.5 V. At the -40 C operating point of tt (VTHRM = 2.35 V) VPS is
+1.268 V at sf against 1.282 V from the same deck at tt, so the sensor follows
+the slower PMOS there. The tt run gives a slope of 0.76 at 2.35 V.

@@ -59,11 +59,59 @@ waits the full time.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaves with junction
+areas and estimated wire loads, sequencer in d_cosim or as kit cells), in
+`signoff sim signoff/rawtick.toml BENCH --corner CORNER` runs of each bench
+at each of the five corners (tt, slow, fast, sf, fs). No layout is drawn yet,
+so nothing is from an extracted netlist. The sign-off in CI runs the same
+benches again.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| frequency_typical | 24.25 to 25.75 MHz | 25.55 MHz | tt, 27 °C | freq | met |
+| drift | ≤ 3 % | 2.55 % | tt, 125 °C | drift | met |
+| frequency_corners | 22.5 to 27.5 MHz | 19.37 to 29.76 MHz | sf −40 °C, fast 125 °C | freq | missed at fast, sf, fs |
+| frequency_mismatch | 22.5 to 27.5 MHz | 24.28 to 27.55 MHz | tt 125 °C, sample 12 of 16 | freq | missed, 1 of 48 |
+| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 19.37 to 29.76 MHz | as above | freq | met at tt only |
+| wake_time | ≤ 10 us | 7.01 us | slow | chip | met |
+| wake_edges | ≤ 10 % | 19.87 % | fast | chip | missed at fast, fs |
+| duty_cycle | ≤ 5 % | 3.96 % | fast | chip | met |
+| vreg_peak | ≤ 1.95 V | 1.517 V | fast | chip | met |
+| reset_clk_low | ≤ 0.1 V | 0.04 uV | sf | chip | met |
+| reset_analog_off | ≤ 0.1 V | 0.30 mV | slow | chip | met |
+| active_current | ≤ 200 uA | 66.9 uA | tt | power | met |
+| off_current | ≤ 2 uA | 0.076 uA | fast, 125 °C | power | met |
+| regulator_phase_margin | ≥ 45° | 73.9° | fast | regulator_loop | met |
+| ctat_buffer_phase_margin | ≥ 45° | 57.1° | fs | ctat_loop | met |
+| opamp_phase_margin | ≥ 45° | 63.3° | fast | opamp_loop | met |
+| frozen_hold | ≤ 2 mV | 0.04 mV | tt | frozen | met |
+| frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.33 to 54.07 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
+| period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
+| model_agreement | ≤ 1.5 % | not built | | | pending |
+| sequencer rows, flow rows | | not built | | | pending |
+
+The wake takes 5.6 to 7.0 us over the corners. At tt the ring needs VCTRL =
+28 mV at −40 °C and 0.35 V at 125 °C. The frozen bench shows the spread that
+the compensation removes: with VCTRL held at its tt value the clock runs from
+11.6 MHz (−40 °C) to 46.8 MHz (125 °C) at tt.
 
 ## Operating point at tt
 
-OPERATING_POINT_TABLE
+From the operating point of the freq bench at tt, 27 °C, AVDD 3.3 V
+(`signoff sim signoff/rawtick.toml freq --corner tt`, schematic). The starving
+overdrive is VREG − VCTRL − |Vth| of the first starving PMOS, with the ring at
+its DC point. The running VCTRL is its mean over the 30 measured cycles.
+
+| Node | Voltage |
+|---|---|
+| VREG | 1.501 V |
+| VCT | 1.080 V |
+| VTHRM | 2.221 V |
+| VR | 2.200 V |
+| VPS | 1.276 V |
+| VCTRL, operating point | 0.166 V |
+| VCTRL, running | 0.166 V |
+| Starving overdrive | 0.302 V |
 
 ## Building and running
 
