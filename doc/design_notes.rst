@@ -195,3 +195,15 @@ the drift, so the typical row had only 0.06 MHz left. The ring's kickback
 rides on VCTRL behind the op-amp's release switch, which the pick's ideal
 VCTRL source lacks. The pick now adds this offset to its 27 C term, and the
 freq bench gives 25.55 MHz and a drift of 2.55 %.
+
+Op-amp loop bench on a stale sensor
+-----------------------------------
+
+The first opamp_loop bench fed the op-amp from an ideal 1.5 V source and
+carried its own copy of the sensor and six starving gates. The copy kept an
+old M1 (W = 50 um, L = 8 um) after the core had moved on, and the sign-off
+refused the bench because it never used the corner's supply. The bench now
+builds VREG with the regulator from AVDD, VTHRM and VR with the ctat, and VPS
+with rawtick_core itself. The core's RUN is held low, so its start kick parks
+the ring and VCTRL sees the real starving gates as a linear load. At tt the
+bench's VCTRL (0.166 V) now equals the freq bench's.

@@ -44,19 +44,6 @@ and the analog is switched off only after CLK_RAW is low, by a latch in the
 shifter. The start timer is emptied whenever the analog is off, so every wake
 waits the full time.
 
-## Ports
-
-| Port | Direction | Domain | Function |
-|---|---|---|---|
-| AVDD | supply | 3.0 to 3.6 V | Regulator and ctat buffer |
-| DVDD | supply | 1.62 to 1.98 V | Shifter output, gate, sequencer |
-| VSS | ground | | Common ground |
-| VREF | input | 1.2 V | Regulator reference, driven through 10 kOhm in the benches |
-| EN | input | DVDD | Asynchronous enable. Assert it only while VREF is valid |
-| RST_N | input | DVDD | Asynchronous reset, active low. Required once after the supplies ramp |
-| CLK | output | DVDD | Gated clock, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
-| READY | output | DVDD | High while CLK runs |
-
 ## Results
 
 Every figure below comes from the schematic (xschem leaves with junction
@@ -83,7 +70,7 @@ benches again.
 | off_current | ≤ 2 uA | 0.076 uA | fast, 125 °C | power | met |
 | regulator_phase_margin | ≥ 45° | 73.9° | fast | regulator_loop | met |
 | ctat_buffer_phase_margin | ≥ 45° | 57.1° | fs | ctat_loop | met |
-| opamp_phase_margin | ≥ 45° | 63.3° | fast | opamp_loop | met |
+| opamp_phase_margin | ≥ 45° | 62.4° | fast | opamp_loop | met |
 | frozen_hold | ≤ 2 mV | 0.04 mV | tt | frozen | met |
 | frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.33 to 54.07 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
 | period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
@@ -94,6 +81,19 @@ The wake takes 5.6 to 7.0 us over the corners. At tt the ring needs VCTRL =
 28 mV at −40 °C and 0.35 V at 125 °C. The frozen bench shows the spread that
 the compensation removes: with VCTRL held at its tt value the clock runs from
 11.6 MHz (−40 °C) to 46.8 MHz (125 °C) at tt.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | Regulator and ctat buffer |
+| DVDD | supply | 1.62 to 1.98 V | Shifter output, gate, sequencer |
+| VSS | ground | | Common ground |
+| VREF | input | 1.2 V | Regulator reference, driven through 10 kOhm in the benches |
+| EN | input | DVDD | Asynchronous enable. Assert it only while VREF is valid |
+| RST_N | input | DVDD | Asynchronous reset, active low. Required once after the supplies ramp |
+| CLK | output | DVDD | Gated clock, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
+| READY | output | DVDD | High while CLK runs |
 
 ## Operating point at tt
 
