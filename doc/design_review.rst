@@ -114,8 +114,9 @@ Findings
      - The run list took 25 to 40 minutes on 8 cores.
      - minor
      - freq starts from the operating point with one ring node kicked and
-       measures 30 cycles.
-     - CI wall time printed by .ci/run.
+       measures 30 cycles, and the power bench steps at most 1 ns.
+     - CI wall time printed by .ci/run: 1202 s on 8 cores for a clean
+       clone, sign-off included.
    * - S1
      - At a disable ANALOG_EN falls while CLK_RAW is high and the clamp's
        latch is shut. If the ring stops first, CLK_RAW never falls, the
