@@ -93,8 +93,10 @@ Findings
        analog on.
      - minor
      - RST_N is required after the supplies ramp and EN waits for VREF.
-       Both go into the datasheet.
-     - Icarus reset test, not built yet and listed in signoff/pending.
+       Both are in the README's port table.
+     - chip bench, which holds RST_N low for the first 0.1 us and ends in a
+       reset that must leave VREG at VSS (reset_analog_off). The Icarus
+       reset test is not built yet and is listed in signoff/pending.
    * - R11
      - Offsets reach VCTRL through their gains: 3 sigma about 12 % at
        -40 C.
