@@ -19,7 +19,7 @@ Cwire_vthrm vthrm 0 30f
 Cwire_vr vr 0 30f
 
 * The core's RUN is held low, so its start kick parks the ring with n1 high. VCTRL then
-* sees the six starving gates with their drains at the rails, a linear load.
+* sees the six starving gates with the ring nodes at the rails, a linear load.
 Xcore vreg vthrm vps vctrl 0 ring 0 rawtick_core
 
 * ENB held low by a DVDD inverter

@@ -128,7 +128,7 @@ about 0.3 %, so two neighbouring points could differ more than the residual
 itself. The sweep now refines one coarse step on each side of the best point
 at a tenth of the step.
 
-First wake took over 12 us
+First wake took over 10 us
 --------------------------
 
 With M1 at W = 70 um, L = 20 um the first wake from rest did not reach READY
@@ -162,7 +162,7 @@ below was tried on the same run, times from EN:
 
 The last line is the design. M1 keeps the area floor of its mismatch budget,
 and W/L = 4 keeps its current density near the earlier one, so the pick moved
-little (predicted score 2.44 %). Twice the sensor current as well halved the
+little (predicted score 2.44 %, and 2.51 % once the pick took in the bench offset below). Twice the sensor current as well halved the
 time constant again, but pushed the picked thermal gain onto its lower bound
 (predicted score 8.85 %).
 
@@ -205,5 +205,5 @@ old M1 (W = 50 um, L = 8 um) after the core had moved on, and the sign-off
 refused the bench because it never used the corner's supply. The bench now
 builds VREG with the regulator from AVDD, VTHRM and VR with the ctat, and VPS
 with rawtick_core itself. The core's RUN is held low, so its start kick parks
-the ring and VCTRL sees the real starving gates as a linear load. At tt the
+the ring (n1 at 1.49 V, the other nodes at the rails, tt) and VCTRL sees the real starving gates as a linear load. At tt the
 bench's VCTRL (0.166 V) now equals the freq bench's.

@@ -40,8 +40,9 @@ Findings
        starves the inverter PMOS too.
      - serious
      - Not fixed. The inverter PMOS are standard Vt, and the op-amp output
-       reaches about 20 mV, but the ring needs 28 mV at tt and -40 C (freq
-       bench), so a slow corner has no room. A higher VREG is the planned
+       reaches about 20 mV, but the ring already needs 28 mV at tt and
+       -40 C. At sf and -40 C VCTRL sits on that floor and the clock runs
+       at 19.4 MHz (freq bench). A higher VREG is the planned
        fix (design notes).
      - tt operating-point table; frequency_corners at slow and fs, listed
        in signoff/pending.
@@ -71,7 +72,8 @@ Findings
      - serious
      - The op-amp's start timer holds VCTRL at VREG until about 2 us after
        VREG is up, so the ring is silent and then starts slow. M1 is kept
-       small enough (1.3 pF) that VPS has settled by then (design notes).
+       small enough (1.3 pF) that VPS is within about 12 mV at release
+       and settles before READY (design notes).
      - wake_time and wake_edges at every corner (chip bench).
    * - R8
      - One well for M1 and the starving PMOS forward-biases M1 or gives the

@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l23a lab=VTHRM}
 C {lab_pin.sym} -20 1000 0 0 {name=l23b lab=VPS}
 C {lab_pin.sym} 20 1030 0 1 {name=l23c lab=VPS}
 C {lab_pin.sym} 20 1000 0 1 {name=l23d lab=VTHRM}
-T {W 40 L 10: 400 um^2, the mismatch floor, and 1.3 pF of gate at VPS, so VPS settles in about 1 us at wake (W 70 L 20 had 4.5 pF and a 2.2 us time constant at 87 nA, and the first wake took over 12 us); W/L 4 keeps the weak-inversion density of the pick (predicted score 2.44 %); own well at VTHRM} 130 980 0 0 0.2 0.2 {}
+T {W 40 L 10: 400 um^2, the mismatch floor, and 1.3 pF of gate at VPS, (sensor op at tt), so VTHRM no longer drags VPS far above its value at wake (W 70 L 20 had 4.5 pF and a 2.2 us time constant at 87 nA, and the first wake took over 10.7 us); W/L 4 keeps the weak-inversion density of the pick (predicted score 2.51 %, make pick); own well at VTHRM} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=19.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l24a lab=VPS}
 C {lab_pin.sym} 680 1000 0 0 {name=l24b lab=VSS}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 4220 -30 0 1 {name=l6r1 lab=VREG}
 C {lab_pin.sym} 4180 0 0 0 {name=l6r2 lab=VCTRL}
 C {lab_pin.sym} 4220 30 0 1 {name=l6r3 lab=ps6}
 C {lab_pin.sym} 4220 0 0 1 {name=l6r4 lab=VREG}
-T {output stage: a copy of a ring stage, so its trip point is the ring's own} 4330 -20 0 0 0.2 0.2 {}
+T {output stage: the ring's starving pair and a 2:1 inverter like the ring's, so its trip point is the ring's own; W 4 / 2 is the first cut's ring inverter, not widened with the ring to 6 / 3, since duty_cycle holds (3.96 % worst, fast)} 4330 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=MIP6 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l6r5 lab=ps6}
 C {lab_pin.sym} 4180 200 0 0 {name=l6r6 lab=n5}

@@ -133,7 +133,7 @@ C {sky130_fd_pr/res_high_po.sym} 1120 1200 0 0 {name=RT W=0.5 L=1300 mult=1 mode
 C {lab_pin.sym} 1120 1170 0 0 {name=l76 lab=VREG}
 C {lab_pin.sym} 1120 1230 0 0 {name=l77 lab=timer}
 C {lab_pin.sym} 1100 1200 0 0 {name=l78 lab=VSS}
-T {about 1 MOhm: 2 us wait with CT, after which VPS is within a few mV at tt} 1250 1180 0 0 0.2 0.2 {}
+T {about 1 MOhm: 2 us wait with CT; at tt VPS is then about 12 mV low and settles during the 64 counted cycles, by 5 us from EN against READY at 6.2 us} 1250 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=CT W=36 L=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} -20 1400 0 0 {name=l80 lab=timer}

@@ -37,7 +37,7 @@ written to the generated `spice/rawtick_trim.spice`).
 
 At wake, EN raises ANALOG_EN at once. The regulator brings VREG up in about
 0.7 us, and the op-amp's start timer holds VCTRL at VREG, with the ring
-silent, for about 2 us more while VPS settles. The ring then starts slow and
+silent, for about 2 us more while VTHRM and VPS come up. The ring then starts slow and
 speeds up to its value, and the sequencer counts 64 CLK_RAW cycles before
 READY and GATE_EN rise together. When EN falls, the gate closes in a low phase,
 and the analog is switched off only after CLK_RAW is low, by a latch in the
