@@ -119,7 +119,7 @@ Findings
      - minor
      - freq starts from the operating point with one ring node kicked and
        measures 30 cycles, and the power bench steps at most 1 ns.
-     - CI wall time printed by .ci/run: 1202 s on 8 cores for a clean
+     - CI wall time printed by .ci/run: 1072 s on 8 cores for a clean
        clone, sign-off included.
    * - S1
      - At a disable ANALOG_EN falls while CLK_RAW is high and the clamp's
