@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l2a lab=ps1}
 C {lab_pin.sym} -20 200 0 0 {name=l2b lab=n5}
 C {lab_pin.sym} 20 230 0 1 {name=l2c lab=n1}
 C {lab_pin.sym} 20 200 0 1 {name=l2d lab=VREG}
-T {W 6 L 0.35: standard Vt, so the inverter pair is never both on mid-swing; W 6 rather than 4 bends the ring's VCTRL(T) need from convex to the sensor's concave (hsa ring runs: bow at 27 C -6.9 mV at W 4, +3.5 mV at W 6)} 130 180 0 0 0.2 0.2 {}
+T {W 6 L 0.35: standard Vt, so the inverter pair is never both on mid-swing; W 6 bends the ring's VCTRL(T) towards the sensor's curvature} 130 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MIN1 W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l3a lab=n1}
 C {lab_pin.sym} -20 400 0 0 {name=l3b lab=n5}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 3520 570 0 1 {name=l22a lab=VBN}
 C {lab_pin.sym} 3480 600 0 0 {name=l22b lab=VBN}
 C {lab_pin.sym} 3520 630 0 1 {name=l22c lab=VSS}
 C {lab_pin.sym} 3520 600 0 1 {name=l22d lab=VSS}
-T {diode for the NMOS starving gates, two fingers: VBN settles in about 0.25 us under the ring's kickback; four fingers straighten the ring's VCTRL(T) more than the sensor can follow} 3630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=40 L=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode for the NMOS starving gates, two fingers: VBN recovers from the ring's kickback within a cycle} 3630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M1 W=42 L=10 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l23a lab=VTHRM}
 C {lab_pin.sym} -20 1000 0 0 {name=l23b lab=VPS}
 C {lab_pin.sym} 20 1030 0 1 {name=l23c lab=VPS}
 C {lab_pin.sym} 20 1000 0 1 {name=l23d lab=VTHRM}
-T {W 40 L 10: 400 um^2, the mismatch floor, and 1.3 pF of gate at VPS, (sensor op at tt), so VTHRM no longer drags VPS far above its value at wake (W 70 L 20 had 4.5 pF and a 2.2 us time constant at 87 nA, and the first wake took over 10.7 us); W/L 4 keeps the weak-inversion density of the pick (predicted score 2.51 %, make pick); own well at VTHRM} 130 980 0 0 0.2 0.2 {}
+T {W 42 L 10 in 14 fingers of 3 um: 420 um^2 over the 400 um^2 mismatch floor, the starving row's finger width for matching, and about 1.3 pF at VPS so VPS settles within the start timer; own well at VTHRM} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=M2 W=0.42 L=19.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l24a lab=VPS}
 C {lab_pin.sym} 680 1000 0 0 {name=l24b lab=VSS}
@@ -161,20 +161,12 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l25b lab=VSS}
 C {lab_pin.sym} 1420 1030 0 1 {name=l25c lab=VSS}
 C {lab_pin.sym} 1420 1000 0 1 {name=l25d lab=VPS}
 T {narrow diode, strong inversion, holds vx above Vtp} 1530 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1000 0 0 {name=CW1 value=60f}
-C {lab_pin.sym} 2100 970 0 1 {name=lw1 lab=VCTRL}
-C {lab_pin.sym} 2100 1030 0 1 {name=lw2 lab=VSS}
-T {wire estimate: VCTRL across six gates, 300 um of met1} 2230 980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 1000 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 2800 970 0 1 {name=lw3 lab=VPS}
-C {lab_pin.sym} 2800 1030 0 1 {name=lw4 lab=VSS}
-T {wire estimate: VPS to the op-amp input} 2930 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=MSP6 W=3 L=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l6r1 lab=VREG}
 C {lab_pin.sym} 4180 0 0 0 {name=l6r2 lab=VCTRL}
 C {lab_pin.sym} 4220 30 0 1 {name=l6r3 lab=ps6}
 C {lab_pin.sym} 4220 0 0 1 {name=l6r4 lab=VREG}
-T {output stage: the ring's starving pair and a 2:1 inverter like the ring's, so its trip point is the ring's own; W 4 / 2 is the first cut's ring inverter, not widened with the ring to 6 / 3, since duty_cycle holds (3.96 % worst, fast)} 4330 -20 0 0 0.2 0.2 {}
+T {output stage: the ring's starving pair and a 2:1 inverter, so its trip point is the ring's own; W 4 / 2 loads n5 less than a ring stage} 4330 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=MIP6 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l6r5 lab=ps6}
 C {lab_pin.sym} 4180 200 0 0 {name=l6r6 lab=n5}
