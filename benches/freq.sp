@@ -22,24 +22,20 @@ cnext clk_next 0 5f
 * kick
 .ic v(xanalog.xcore.n1)=0 v(xanalog.xcore.n2)=1.5
 
+* A cold or skewed corner finds no operating point from ngspice's own guess
+.nodeset v(xanalog.vreg)=1.5 v(xanalog.xctat.vct)=1.08 v(xanalog.vthrm)=2.22 v(xanalog.vr)=2.2
+.nodeset v(xanalog.vps)=1.28 v(xanalog.vctrl)=0.17 v(xanalog.run)=1.5
+
 .control
 set num_threads=1
 save clk dvdd xanalog.xctat.vct xanalog.vreg xanalog.vthrm xanalog.vr xanalog.vps xanalog.vctrl vavdd#branch vdvdd#branch
 
 op
-let vreg = v(xanalog.vreg)
-let vctrl = v(xanalog.vctrl)
-let overdrive = vreg - vctrl - abs(@m.xanalog.xcore.xmsp1.msky130_fd_pr__pfet_01v8[vth])
-echo "op_vreg_v = $&vreg"
-echo "op_vct_v = $&v(xanalog.xctat.vct)"
-echo "op_vthrm_v = $&v(xanalog.vthrm)"
-echo "op_vr_v = $&v(xanalog.vr)"
-echo "op_vps_v = $&v(xanalog.vps)"
-echo "op_vctrl_v = $&vctrl"
-echo "op_overdrive_v = $&overdrive"
+let threshold_p = abs(@m.xanalog.xcore.xmsp1.msky130_fd_pr__pfet_01v8[vth])
+set threshold_p = $&threshold_p
 
-* VBN and the op-amp take about 2 us to settle once the ring runs
-tran 0.15n 3.6u
+* VBN and the op-amp take about 2 us to settle once the ring runs; 2.4 us more holds 31 cycles down to 13 MHz
+tran 0.15n 4.4u
 let threshold = v(dvdd)[0] / 2
 let first = -1
 let last = -1
@@ -47,9 +43,21 @@ meas tran first when v(clk)=$&threshold rise=1 from=2u
 meas tran last when v(clk)=$&threshold rise=31 from=2u
 if first > 0 and last > first
   let freq_mhz = 30 / (last - first) / 1e6
+  meas tran run_vreg avg v(xanalog.vreg) from=$&first to=$&last
+  meas tran run_vct avg v(xanalog.xctat.vct) from=$&first to=$&last
+  meas tran run_vthrm avg v(xanalog.vthrm) from=$&first to=$&last
+  meas tran run_vr avg v(xanalog.vr) from=$&first to=$&last
+  meas tran run_vps avg v(xanalog.vps) from=$&first to=$&last
   meas tran run_vctrl avg v(xanalog.vctrl) from=$&first to=$&last
+  let overdrive = run_vreg - run_vctrl - $threshold_p
   echo "freq_mhz = $&freq_mhz"
+  echo "run_vreg_v = $&run_vreg"
+  echo "run_vct_v = $&run_vct"
+  echo "run_vthrm_v = $&run_vthrm"
+  echo "run_vr_v = $&run_vr"
+  echo "run_vps_v = $&run_vps"
   echo "run_vctrl_v = $&run_vctrl"
+  echo "run_overdrive_v = $&overdrive"
 end
 .endc
 .end

@@ -21,17 +21,16 @@ xregulator avdd dvdd vss vref en vreg ena ena_b rawtick_regulator
 Iseries vreg xregulator.feedback dc 0 ac 0
 Ishunt 0 xregulator.feedback dc 0 ac 0
 
-* op-amp and ctat divider
-Iload_ref vss load_bias 23u
-XMLOAD_REF load_bias load_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 mult=1 m=1
-XMLOAD vreg load_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 mult=1 m=1
+* the blocks on VREG, wired as in rawtick_analog
+Xctat avdd vreg vss ena ena_b vthrm vr rawtick_ctat
+Xopamp vreg vss vps vr vctrl enb run out out rawtick_opamp
+Xcore vreg vthrm vps vctrl vss ring run rawtick_core
+Xshifter vreg dvdd vss ring run dvdd enl enl_b clk_raw rawtick_shifter
+Cclk_raw clk_raw vss 20f
 
-* ring, its average current and the node it charges
-Iring_ref vss ring_bias 30u
-XMRING_REF ring_bias ring_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 mult=1 m=1
-XMRING vreg ring_bias vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.04 nrs=0.04 sa=0 sb=0 sd=0 mult=1 m=1
-XMP1 ring_node vss vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
-Cring ring_node vss 0.4p
+* ENB low releases VCTRL, so the ring sits at its balanced point and draws about its running
+* current; ENB high empties the start timer and parks the ring, as at wake
+Venb enb vss 0
 
 .control
 set num_threads=1
@@ -42,10 +41,10 @@ op
 let top_ohm = abs((v(vreg) - v(xregulator.feedback))/@r.xregulator.xrt.rbody[i])
 set op_plot = $curplot
 
-* full load, then the ring silent as at wake
+* ring at its balanced point, then parked as at wake
 while index < 2
   if index = 1
-    alter iring_ref dc=0
+    alter venb dc=1.5
   end
 
   * series injection, 1 uA standing for 1 uA times R(RT)
