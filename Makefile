@@ -7,9 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := rawtick_regulator rawtick_ctat rawtick_opamp rawtick_core rawtick_shifter rawtick_gate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawtick.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/rawtick_core.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists sim pick sensor test clean
-all: netlists sequencer
+.PHONY: all netlists layout layout-png sim pick sensor test clean
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# core layout, drawn by its Magic script in under a second
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/rawtick_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/rawtick_core.gds build/layout/rawtick_core.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rawtick_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout/rawtick_core.tcl wrote no $@"; exit 1; }
+
+# doc/rawtick_core_layout.png is generated here from the core's GDS
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) doc/rawtick_core_layout.png
 
 # chip bench at tt
 sim: all

@@ -207,3 +207,62 @@ builds VREG with the regulator from AVDD, VTHRM and VR with the ctat, and VPS
 with rawtick_core itself. The core's RUN is held low, so its start kick parks
 the ring (n1 at 1.49 V, the other nodes at the rails, tt) and VCTRL sees the real starving gates as a linear load. At tt the
 bench's VCTRL (0.166 V) now equals the freq bench's.
+
+Core layout contacts short of their li
+--------------------------------------
+
+Magic's full rules flagged 282 places (li.5) on the first drawing of the core.
+Every diffusion contact was as wide as the li strip over it, and li must reach
+0.08 um past a contact in one direction. The contacts across the fingers now
+stop 0.14 um inside the diffusion, 0.08 um inside their li, and the li strips
+of the switches run 0.08 um past both ends of their contacts. MKP's drain
+contact was also under li's minimum area (li.6) until its strip got the same
+length.
+
+Latch-up reach in the middle of the rows
+----------------------------------------
+
+The same check gave LU.2 and LU.3 on the bias fingers. The far ends of MBN
+and MBP lay 15.1 um from the tap rows across their 14 um fingers, just outside
+the 15 um reach, and the taps at both ends of the switch bands were too far to
+the side. A p+ and an n+ tap block in the switch bands under the bias fingers,
+fed on metal2 from the VSS and VREG rails, bring every diffusion within reach.
+
+Core GDS under a path name
+--------------------------
+
+The sign-off found no cell rawtick_core in the first GDS, because Magic's
+``save build/layout/rawtick_core`` renames the cell to the whole path. The
+script now changes into build/layout before it saves and writes.
+
+Ring slower on the extracted core
+---------------------------------
+
+At the same VCTRL the extracted core runs well below the schematic. With the
+core_start deck's window moved to ten cycles from 3 us (signoff sim at tt,
+VCTRL 0.166 V, VREG 1.5 V), the schematic gave 25.34 MHz and the first
+extracted layout 20.41 MHz. Plain ngspice runs of the same deck in hsa mode
+gave 25.38 MHz with every extracted capacitor removed and 21.39 MHz with only
+those on n1 to n5 and RING kept, so the ring nodes' wiring sets the loss. Each
+node carries 2.3 to 3.1 fF, and n5 5.8 fF, against roughly 15 fF of device
+load. The first cut ran n5's return to stage 1 on metal2 right over the
+metal1 links between the stages. On metal3 it gives 20.61 MHz, once its
+metal2 landing pads were widened for via2's enclosure (via2.4a). The rest is
+the li beside the switch gates, the poly across the band between the switch
+rows and the links themselves, so the chain's pick has to be run on the
+extracted core, or the ring resized with this load.
+
+Core start at the slow corner
+-----------------------------
+
+The core_start row first could not run, because its deck never used the
+corner's supply. The core has no AVDD port, so the row now gives that reason,
+and the deck feeds VREG and VTHRM from ideal sources. It then gave 1.256 us
+at slow against its 1 us limit (extracted, signoff run of
+``signoff/rawtick_core.toml``), and the schematic takes 1.198 us there. While
+VCTRL is held at VREG, MBP carries no current and VBN sits near 0.27 V, so the
+NMOS starving devices are off and the ring's nodes drift up once VCTRL falls.
+VBN reaches 0.63 V only 0.8 us after release at ss and -40 C (plain ngspice
+run of the sign-off's slow deck with VBN saved, extracted), because MBP's
+current charges the gates of all eight NMOS starving fingers. The row stays
+pending until the bias leg or the limit changes.
