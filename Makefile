@@ -8,7 +8,7 @@ LEAVES := rawtick_regulator rawtick_ctat rawtick_opamp rawtick_core rawtick_shif
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/rawtick.toml
 
-.PHONY: all netlists sim pick sensor test clean
+.PHONY: all netlists sim pick sensor rings test clean
 all: netlists sequencer
 
 netlists: $(NETLISTS)
@@ -35,9 +35,13 @@ sensor: netlists
 	tclsh scripts/sensor_corner.tcl sf -40 > runs/sensor_sf_-40.csv.new
 	mv runs/sensor_sf_-40.csv.new runs/sensor_sf_-40.csv
 
+# candidate rings alone at every corner and at -40, 27 and 125 C, recorded
+rings: netlists
+	tclsh scripts/ring_candidates.tcl
+
 test: all
 	tclsh tests/pick.test
 	tclsh tests/measure.test
 
 clean:
-	rm -rf build runs/pick runs/sensor
+	rm -rf build runs/pick runs/sensor runs/rings

@@ -207,3 +207,161 @@ builds VREG with the regulator from AVDD, VTHRM and VR with the ctat, and VPS
 with rawtick_core itself. The core's RUN is held low, so its start kick parks
 the ring (n1 at 1.49 V, the other nodes at the rails, tt) and VCTRL sees the real starving gates as a linear load. At tt the
 bench's VCTRL (0.166 V) now equals the freq bench's.
+
+Ring candidates
+---------------
+
+The first circuit's starving devices run in triode when cold, so three
+rings were run alone at every corner before one is kept. ``make rings``
+(``scripts/ring_candidates.tcl`` with the decks ``pick/ring_candidate.sp``
+and ``pick/ring_window.sp``) writes ``runs/rings.csv``. Every figure in this
+section is from that run, on the schematic.
+
+========= ===================================== ======
+Candidate Switches (MIPn, MINn)                 VREG
+========= ===================================== ======
+std15     pfet_01v8, nfet_01v8 (as drawn)       1.5 V
+lvt15     pfet_01v8_lvt, nfet_01v8_lvt          1.5 V
+std18     pfet_01v8, nfet_01v8                  1.8 V
+========= ===================================== ======
+
+Each run is rawtick_core with ideal VREG and VCTRL sources and the shifter
+as its load, as in the pick's ring runs. A candidate's core is the built
+netlist with the model names of the twelve switch devices changed in the run
+folder, the output stage's MIP6 and MIN6 included, so no schematic changes.
+The starving devices, the bias mirror and MKP stay pfet_01v8 and nfet_01v8,
+and the switches keep W and L. The models are loaded as the sign-off does
+it, from the files under ``combined/continuous``, the corner's
+``corners/<corner>.spice`` and ``specialized_cells.spice``, and the
+``rescap`` pair: res_high and cap_high at ss, res_low and cap_low at ff,
+res_nom, cap_nom and res_typical__cap_typical at tt, sf and fs. ngspice runs
+in HSPICE compatibility, one process per point, three at a time.
+
+For each corner and temperature the script starts from three VCTRL values
+0.1 V apart, steps by 0.1 V until 25 MHz is bracketed and then narrows the
+bracket by interpolating ln f until it is 12 mV wide, with at most 20 runs a
+point. A run measures ten periods of RING from 2.4 us of a 3.2 us transient,
+or two or one on the slow side of a wide bracket. A log newer than its deck
+and the netlists it reads stands for that run, so an interrupted
+``make rings`` resumes, and ``make clean`` removes the run folder.
+vctrl25 and the sensitivity, -(df/f)/dVCTRL in %/mV, come from the last
+bracket as in ``pick::crossing``. A final run at vctrl25 gives the frequency
+column, RING's duty over ten periods, and the averages over one period of
+MSP1's VSD and VDSAT and of MSN1's VDS and VDSAT, the last two read from
+``@m.xcore.xmsp1.msky130_fd_pr__pfet_01v8[vdsat]`` and its NMOS twin.
+
+The window is measured on a copy of stage 1 with its own bias mirror, at the
+point's VCTRL. We hold the stage's output at VREG/2 and sweep its input from
+0 to VREG in 1 mV steps. V_n is the input at which the NMOS switch's current
+rises to 10 % of its starved current (the current with the input at VREG),
+and V_p the input at which the PMOS switch's current falls to 10 % of its
+own (input at 0). The window is V_p - V_n. A positive window is an input
+range where both switches conduct, a negative one a dead band. Where the PMOS
+switch still passes 10 % with its gate at VREG, V_p is taken as VREG and the
+window is marked as a lower bound (``window_clipped``).
+
+Two rings have two modes. Below some VCTRL the ring runs in a fast mode of
+reduced swing, with every stage inside its window, and within 1 to 3 mV
+above it the ring falls by a factor of ten into a slow rail-to-rail mode, or
+stops. An 8 us run of the std18 deck at tt and 125 C gave 37.9 MHz with RING
+between 0.23 and 1.51 V at VCTRL = 0.6092 V, and 3.2 MHz rail to rail at
+0.6104 V. When 25 MHz falls in such a jump, the script narrows the bracket by
+thirds down to 3 mV and marks the row ``jump``. Its vctrl25 is then the last
+run in the fast mode, with that run's frequency and the fast mode's slope just
+below it. No VCTRL gives 25 MHz there, and the slope is noisy. A row marked
+``no`` is too slow at VCTRL = 0 and gives the frequency there. Only the start
+that the decks set with ``.ic`` was run, so we have not looked for
+hysteresis between the modes.
+
+std15, make rings (schematic):
+
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+Corner  T (C)  VCTRL25 (mV)  Sens. (%/mV)  25 MHz  f run (MHz)  P VSD / VDSAT (V)  N VDS / VDSAT (V)  Window (V)  Duty (%)
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+tt      -40    34.5          0.438         yes     25.00        0.115 / 0.296      0.078 / 0.146      -0.035      55.3
+tt      27     168.2         0.433         yes     25.00        0.164 / 0.277      0.115 / 0.155      0.240       56.0
+tt      125    356.7         0.396         yes     25.01        0.239 / 0.257      0.169 / 0.166      0.615       51.2
+ss      -40    3.3           0.408         yes     25.00        0.110 / 0.313      0.074 / 0.154      -0.084      54.9
+ss      27     141.1         0.414         yes     25.00        0.157 / 0.291      0.110 / 0.161      0.190       56.5
+ss      125    326.4         0.386         yes     25.00        0.228 / 0.273      0.165 / 0.174      0.559       51.5
+ff      -40    64.1          0.465         yes     25.00        0.120 / 0.280      0.083 / 0.139      0.014       56.2
+ff      27     195.2         0.449         yes     25.00        0.171 / 0.263      0.119 / 0.148      0.290       55.0
+ff      125    386.3         0.438         yes     25.01        0.247 / 0.242      0.181 / 0.157      0.671       49.7
+sf      -40    0.0           0.502         no      21.06        0.099 / 0.293      0.068 / 0.146      -0.054      52.9
+sf      27     112.6         0.396         yes     25.00        0.154 / 0.291      0.105 / 0.163      0.207       56.4
+sf      125    318.6         0.359         yes     25.00        0.237 / 0.257      0.152 / 0.166      0.593       51.3
+fs      -40    99.3          0.484         yes     25.00        0.125 / 0.274      0.089 / 0.136      0.001       57.0
+fs      27     219.2         0.466         yes     25.00        0.170 / 0.267      0.125 / 0.149      0.270       55.4
+fs      125    394.0         0.439         yes     25.01        0.227 / 0.257      0.203 / 0.165      0.635       46.7
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+
+lvt15, make rings (schematic):
+
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+Corner  T (C)  VCTRL25 (mV)  Sens. (%/mV)  25 MHz  f run (MHz)  P VSD / VDSAT (V)  N VDS / VDSAT (V)  Window (V)  Duty (%)
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+tt      -40    116.6         26.450        jump    54.51        0.391 / 0.230      0.179 / 0.117      0.756       62.8
+tt      27     135.8         12.939        jump    84.19        0.412 / 0.303      0.253 / 0.169      0.946       59.4
+tt      125    48.6          0.055         jump    135.86       0.455 / 0.501      0.322 / 0.308      >= 1.150    52.7
+ss      -40    164.8         15.292        jump    35.55        0.316 / 0.185      0.176 / 0.096      0.657       56.8
+ss      27     188.9         2.575         jump    53.50        0.386 / 0.253      0.219 / 0.143      0.847       60.4
+ss      125    182.4         0.108         jump    97.80        0.408 / 0.385      0.322 / 0.241      1.090       51.0
+ff      -40    61.1          55.247        jump    32.85        0.214 / 0.282      0.163 / 0.141      0.856       63.5
+ff      27     37.0          -0.195        jump    152.49       0.424 / 0.389      0.294 / 0.213      1.029       51.7
+ff      125    0.0           0.000         no      0.00         --                 --                 >= 1.167    --
+sf      -40    131.5         3.133         jump    37.45        0.358 / 0.189      0.154 / 0.098      0.669       61.1
+sf      27     164.2         22.001        jump    37.19        0.476 / 0.250      0.163 / 0.144      0.867       59.5
+sf      125    145.4         0.384         jump    94.42        0.461 / 0.392      0.295 / 0.245      1.104       54.7
+fs      -40    77.1          0.267         jump    128.12       0.317 / 0.292      0.278 / 0.145      0.838       49.8
+fs      27     60.5          -0.018        jump    164.97       0.377 / 0.393      0.313 / 0.215      1.014       51.2
+fs      125    0.0           0.000         no      0.00         --                 --                 >= 1.093    --
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+
+std18, make rings (schematic):
+
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+Corner  T (C)  VCTRL25 (mV)  Sens. (%/mV)  25 MHz  f run (MHz)  P VSD / VDSAT (V)  N VDS / VDSAT (V)  Window (V)  Duty (%)
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+tt      -40    404.3         0.438         yes     25.00        0.186 / 0.240      0.144 / 0.121      0.309       53.6
+tt      27     546.5         0.446         yes     25.00        0.249 / 0.216      0.170 / 0.123      0.600       51.5
+tt      125    609.2         1.308         jump    37.32        0.359 / 0.293      0.229 / 0.188      0.883       55.3
+ss      -40    374.8         0.471         yes     25.00        0.177 / 0.256      0.139 / 0.128      0.259       55.2
+ss      27     513.1         0.405         yes     25.01        0.231 / 0.234      0.169 / 0.132      0.543       50.1
+ss      125    616.6         1.073         jump    32.72        0.346 / 0.280      0.224 / 0.179      0.855       55.6
+ff      -40    444.7         0.363         yes     25.01        0.191 / 0.216      0.138 / 0.110      0.369       51.8
+ff      27     544.1         0.427         jump    29.12        0.265 / 0.225      0.169 / 0.128      0.630       53.1
+ff      125    601.8         2.566         jump    42.02        0.372 / 0.306      0.231 / 0.197      0.912       53.6
+sf      -40    348.2         0.413         yes     24.99        0.178 / 0.255      0.133 / 0.128      0.276       55.3
+sf      27     513.2         0.507         yes     25.01        0.256 / 0.212      0.144 / 0.122      0.582       54.2
+sf      125    577.1         0.480         jump    36.49        0.362 / 0.289      0.209 / 0.185      0.866       56.6
+fs      -40    451.8         0.502         yes     25.01        0.186 / 0.233      0.158 / 0.116      0.337       52.5
+fs      27     576.8         0.433         yes     24.96        0.234 / 0.222      0.207 / 0.125      0.615       48.0
+fs      125    638.9         -0.046        jump    39.06        0.314 / 0.300      0.290 / 0.191      0.898       41.6
+======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
+
+At -40 C std15 leaves both starving devices in triode at every corner, the
+PMOS at 0.10 to 0.13 V against a VDSAT of 0.27 to 0.31 V and the NMOS at 0.07
+to 0.09 V against 0.14 to 0.15 V. std18 brings the NMOS into saturation
+(0.13 to 0.16 V against 0.11 to 0.13 V) and the PMOS closer, 0.18 to 0.19 V
+against 0.22 to 0.26 V, still in triode. lvt15 has both in saturation at four
+corners when cold, but only in its fast mode, and it has no 25 MHz point at
+any corner or temperature.
+
+By the 10 % definition every candidate overlaps at 125 C. The window is 0.56
+to 0.67 V for std15, 0.86 to 0.91 V for std18 and 1.09 V or more for lvt15,
+whose PMOS switch still conducts with its gate at the rail at tt, ff and fs.
+At -40 C std15 sits between a 0.08 V dead band and a 0.01 V overlap, std18
+overlaps by 0.26 to 0.37 V and lvt15 by 0.66 to 0.86 V.
+
+At sf and -40 C std15 runs at 21.06 MHz with VCTRL at 0, so it would need
+VCTRL below the op-amp's floor of about 20 mV, against the 70 mV the kept ring
+must need. std18 needs 348 mV there. lvt15 jumps from 37.4 to 3.9 MHz at
+132 mV.
+
+At 125 C std15 needs 326 mV at ss and 386 mV at ff, 60 mV apart, the spread
+the chain's corner gain must cover, and the fast corner needs the higher
+VCTRL. std18 has no 25 MHz point at 125 C at any corner: its fast mode ends
+at 32.7 MHz (617 mV) at ss and at 42.0 MHz (602 mV) at ff, and it also jumps
+at ff and 27 C. For H5, std15's duty at 125 C is 51.3 % at sf and 46.7 % at
+fs, and its duty lies between 52.9 and 57.0 % at -40 and 27 C. std18 gives
+41.6 % at fs at the edge of its fast mode.
