@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/rawtick_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout-png sim pick sensor test clean
+.PHONY: all netlists layout layout-png sim pick sensor rings test clean
 all: netlists sequencer layout
 
 netlists: $(NETLISTS)
@@ -51,9 +51,13 @@ sensor: netlists
 	tclsh scripts/sensor_corner.tcl sf -40 > runs/sensor_sf_-40.csv.new
 	mv runs/sensor_sf_-40.csv.new runs/sensor_sf_-40.csv
 
+# candidate rings alone at every corner and at -40, 27 and 125 C, recorded
+rings: netlists
+	tclsh scripts/ring_candidates.tcl
+
 test: all
 	tclsh tests/pick.test
 	tclsh tests/measure.test
 
 clean:
-	rm -rf build runs/pick runs/sensor
+	rm -rf build runs/pick runs/sensor runs/rings
