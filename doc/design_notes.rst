@@ -266,7 +266,7 @@ run of the sign-off's slow deck with VBN saved, extracted), because MBP's
 current charges the gates of all eight NMOS starving fingers. The row stays
 pending until the bias leg or the limit changes.
 
-
+Ring candidates
 ---------------
 
 The first circuit's starving devices run in triode when cold, so three

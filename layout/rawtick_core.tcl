@@ -1,7 +1,7 @@
 # Rawtick core layout, drawn by coordinates in Magic and written to build/layout
 
 # device sizes
-set starve_w 3.0
+set starve_w 6.0
 set starve_pl 14.0
 set starve_nl 14.0
 set starve_nf 1
@@ -16,9 +16,9 @@ set inv_ntype nfet
 set kick_w 0.42
 set kick_l 0.15
 set kick_type pfet
-set sensor_w 3.0
+set sensor_w 6.0
 set sensor_l 10.0
-set sensor_nf 14
+set sensor_nf 7
 set m2_w 0.42
 set m2_l 19.9
 set m3_w 0.42
@@ -312,7 +312,8 @@ for {set i 0} {$i < $sensor_nf - 1} {incr i} {
 }
 rect li 0.06 $sensor_drain [expr {$sensor_right - 0.06}] [expr {$sensor_drain + 0.17}]
 li_m1 0.06 $sensor_drain [expr {$sensor_right - 0.06}] [expr {$sensor_drain + 0.17}]
-rect metal1 $left [expr {$sensor_drain - 0.06}] [expr {$sensor_right}] [expr {$sensor_drain + 0.23}]
+set vps_reach [expr {max($sensor_right, $row_right + 0.78 + $well_space + 0.18 + 0.37)}]
+rect metal1 $left [expr {$sensor_drain - 0.06}] $vps_reach [expr {$sensor_drain + 0.23}]
 port_label VPS $left [expr {$sensor_drain - 0.06}] [expr {$left + 0.3}] [expr {$sensor_drain + 0.23}]
 
 rect nsd -0.1 $vthrm_tap_y [expr {$sensor_right + 0.1}] [expr {$vthrm_tap_y + $tap}]
