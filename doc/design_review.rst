@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers with no part in it, who
 were given only the requirements and the plan. Each finding below came with a
 failing case worked through by hand. The table keeps the case, its severity,
 what the design does about it and the test or run that covers it. A second
-review of the plan added cases S1 to S3 at the end. Runs named ``signoff sim``
+review of the plan added cases S1 to S3, and a review of the first circuit
+as run at every corner added C1, C2 and H1 to H5. Runs named ``signoff sim``
 are from the schematic; ``signoff run`` is the whole sign-off in CI.
 
 Findings
@@ -151,6 +152,74 @@ Findings
        runs far ahead of the loop. The chip bench gives peaks of 1.503 to
        1.517 V over the five corners, every wake included (schematic).
      - vreg_peak at every corner (chip bench, limit 1.95 V).
+   * - C1
+     - At -40 C at every corner the starving devices of the first circuit
+       run in triode (PMOS VSD 0.10 to 0.13 V against VDSAT 0.30 V), so
+       ss and ff at 125 C get the same VCTRL and run at 22.8 and
+       29.8 MHz, and sf at -40 C runs at 19.4 MHz on the op-amp's floor.
+     - serious
+     - Three rings were run alone over the corners (std15, lvt15, std18).
+       lvt15 and std18 jump between two modes across 25 MHz (lvt15
+       everywhere, std18 at every 125 C point), so standard-Vt switches
+       on 1.5 V are kept. Their starving devices go from W 3 to W 6 um,
+       which halves the triode resistance that limits the cold ring. The
+       pick now sweeps the corner gain with the thermal gain and offset.
+     - Ring candidates and the W 6 um run in the design notes
+       (``make rings``); frequency_corners.
+   * - C2
+     - 16 seeds at tt give a clock sigma of 2.1 to 2.4 %, with VCTRL at
+       5.3 mV sigma, because res_high_po ratios of W 0.5 um reach VCTRL
+       through VPS - VR.
+     - serious
+     - The chain's ratio resistors are drawn four times wider and longer,
+       and the starving devices doubled in area. The budget table in the
+       design notes gives each block's share.
+     - frequency_mismatch; frequency_sigma (stretch); mismatch budget in
+       the design notes.
+   * - H1
+     - lvt switches open a window in which both switches of a stage
+       conduct, so the period gains a switch term the sensor never sees.
+     - serious
+     - lvt15 was measured and not kept: it jumps between a fast
+       reduced-swing mode and a slow one at every point.
+     - Ring candidates (window and mode columns).
+   * - H2
+     - A larger corner gain takes VCTRL at sf and -40 C further under the
+       op-amp's floor of about 20 mV.
+     - serious
+     - The W 6 um starving devices need about 0.145 V for 25 MHz there
+       (ring alone), so the floor is left 0.12 V below.
+     - frequency_corners at sf, -40 C; the W 6 um ring run in the design
+       notes.
+   * - H3
+     - The budget had no resistor terms, and the first circuit met every
+       area floor yet missed it.
+     - serious
+     - As C2.
+     - As C2.
+   * - H4
+     - A rail raised by 0.3 V lifts VTHRM to about 2.8 V at -40 C, over
+       the buffer's ceiling at AVDD 3.0 V.
+     - serious
+     - The rail stays at 1.5 V. The raised rail was reviewed (R18 below)
+       and its ring run, but std18 jumps modes at 125 C.
+     - frequency_corners at slow, AVDD 3.0 V.
+   * - H5
+     - With an overlap window the ring nodes sit near 51 % at sf and 49 %
+       at fs at 125 C, against a duty error already at 3.5 to 4.0 %.
+     - minor
+     - Duty is read at sf and fs at 125 C in the crossing runs.
+     - duty_cycle; crossing runs in the design notes.
+
+The raised rail was reviewed before any of it was built, by a reviewer
+given only the requirements and the plan. Its findings R18-1 to R18-8 were
+drift at tt with the VTHRM profile kept (serious), no free corner gain with
+VR = VTHRM (serious), the G ratio's lever (minor), an overlap window at
+125 C (serious), the start timer's margin (minor), DVDD signals into lvt
+gates (minor), the shifter's squaring at 1.8 V (minor) and the text no
+longer matching the rail (minor). The std18 ring runs then showed the mode
+jump at every 125 C point that R18-4 foresaw, and the rail stayed at 1.5 V,
+so none of R18-1 to R18-8 applies to the built design.
 
 Sensor transfer at sf and -40 C
 -------------------------------
