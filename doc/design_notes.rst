@@ -227,6 +227,15 @@ the 15 um reach, and the taps at both ends of the switch bands were too far to
 the side. A p+ and an n+ tap block in the switch bands under the bias fingers,
 fed on metal2 from the VSS and VREG rails, bring every diffusion within reach.
 
+With the starving devices at W = 6 um the rows grew to about 69 um, and the
+same rules failed again, six places each. The taps at both ends and under the
+bias fingers left about 31 um and 37 um between them, and Magic grows a tap's
+reach as a square, so the NMOS switches of stages 2 and 5 and the bottom
+edge of the PMOS row around stages 2, 4 and 5 lay just over 15 um from any
+contact. A pair of tap blocks now sits in the switch bands of stage 2's and
+stage 5's columns as well, fed on metal2 like the middle pair, and the signoff
+run of ``signoff/rawtick_core.toml`` is clean again.
+
 Core GDS under a path name
 --------------------------
 
@@ -250,6 +259,39 @@ metal2 landing pads were widened for via2's enclosure (via2.4a). The rest is
 the li beside the switch gates, the poly across the band between the switch
 rows and the links themselves, so the chain's pick has to be run on the
 extracted core, or the ring resized with this load.
+
+Reordering the stages does not shorten the ring. With the bias fingers in the
+middle the ring has to cross them twice, and every order of the six stages
+over the six columns needs at least 13 column pitches of links in all, which
+the order 1, 2, 3, 4, 5, 6 already has. A shorter return from stage 5 only
+moves length to another node, and the period follows the sum. Two cheaper
+changes help. The return now runs on metal4, which has less fringe to the
+substrate than metal3 and sits further from the links, and the start kick
+moved from the left edge to just beside stage 1, which shortens its metal1
+to n1. Total capacitance per net in Magic's extraction (``signoff extract``
+of the W = 6 um core, before and after these changes, taps included in the
+second):
+
+===== ======= =======
+Net   Before  After
+===== ======= =======
+VCTRL 23.3 fF 25.6 fF
+VPS   31.3 fF 31.3 fF
+VBN   25.6 fF 27.6 fF
+n1    3.32 fF 2.96 fF
+n2    2.61 fF 2.56 fF
+n3    4.04 fF 3.86 fF
+n4    2.62 fF 2.56 fF
+n5    7.93 fF 7.02 fF
+===== ======= =======
+
+The ring nodes carry 19.0 fF of wiring in all instead of 20.5 fF. VCTRL and
+VBN gain about 2 fF from the new taps' metal2 over the starving gates, which
+is nothing beside those gates. In the core_start deck (signoff run of
+``signoff/rawtick_core.toml``, extracted, VCTRL at its tt value) the ring runs
+0.6 to 1.0 % faster at every corner, 33.49 to 33.69 MHz at tt. Sharing the
+switches' drains between two fingers would cut more, since the drain li
+strips and junctions are most of what each node has left.
 
 Core start at the slow corner
 -----------------------------

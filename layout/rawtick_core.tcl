@@ -205,8 +205,8 @@ rect metal1 $left [expr {$prow_top - 0.29}] [expr {$row_right + 0.6}] [expr {$vr
 port_label VREG $left [expr {$prow_top - 0.29}] [expr {$left + 0.3}] [expr {$vreg_tap_y + 0.37}]
 
 # taps beside the switches, inside the latch-up reach of every diffusion
-set middle_tap [expr {$bias_x + 3.0}]
-foreach x0 [list -0.2 $middle_tap [expr {$row_right - 0.9}]] {
+set inner_taps [list [expr {$stage_x(2) + 3.0}] [expr {$bias_x + 3.0}] [expr {$stage_x(5) + 3.0}]]
+foreach x0 [list -0.2 {*}$inner_taps [expr {$row_right - 0.9}]] {
     set x1 [expr {$x0 + 1.1}]
     rect psd $x0 $nswitch_y $x1 $nswitch_top
     rect psc [expr {$x0 + 0.13}] [expr {$nswitch_y + 0.13}] [expr {$x1 - 0.13}] [expr {$nswitch_top - 0.13}]
@@ -220,18 +220,20 @@ rect li -0.6 [expr {$pswitch_y + 0.13}] 0.85 [expr {$pdrain + 0.17}]
 rect li [expr {$row_right - 0.85}] $ndrain [expr {$row_right + 0.6}] [expr {$nswitch_top - 0.13}]
 rect li [expr {$row_right - 0.85}] [expr {$pswitch_y + 0.13}] [expr {$row_right + 0.6}] [expr {$pdrain + 0.17}]
 
-# middle taps fed on metal2 from the rails
-set x [expr {$middle_tap + 0.55}]
-set y [expr {$nswitch_y + 0.5}]
-li_m1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-m1_m2 $x $y
-m1_m2 $x 0.56
-rect metal2 [expr {$x - 0.16}] 0.415 [expr {$x + 0.16}] $y
-set y [expr {$pswitch_y + 1.5}]
-li_m1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-m1_m2 $x $y
-m1_m2 $x [expr {$vreg_tap_y + 0.2}]
-rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$vreg_tap_y + 0.2}]
+# inner taps fed on metal2 from the rails
+foreach x0 $inner_taps {
+    set x [expr {$x0 + 0.55}]
+    set y [expr {$nswitch_y + 0.5}]
+    li_m1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    m1_m2 $x $y
+    m1_m2 $x 0.56
+    rect metal2 [expr {$x - 0.16}] 0.415 [expr {$x + 0.16}] $y
+    set y [expr {$pswitch_y + 1.5}]
+    li_m1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    m1_m2 $x $y
+    m1_m2 $x [expr {$vreg_tap_y + 0.2}]
+    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$vreg_tap_y + 0.2}]
+}
 
 # ring stages: switch pair under each stage's starving fingers
 for {set stage 1} {$stage <= 6} {incr stage} {
@@ -264,7 +266,7 @@ for {set stage 1} {$stage <= 5} {incr stage} {
     rect metal1 $out_x($stage) [expr {$pad_y - 0.145}] [expr {$next + 0.1}] [expr {$pad_y + 0.145}]
 }
 
-# n5 returns to stage 1 on metal3, since on metal2 right over the links it loaded every ring node
+# n5 returns to stage 1 on metal4, well above the links, since on metal2 right over them it loaded every ring node
 set x1 [expr {$stage_x(1) + 1.0 - 0.5}]
 rect metal1 [expr {$x1 - 0.16}] [expr {$pad_y - 0.145}] [expr {$stage_x(1) + 1.0}] [expr {$pad_y + 0.145}]
 set x5 [expr {$out_x(5) + 0.5}]
@@ -272,14 +274,17 @@ foreach x [list $x1 $x5] {
     m1_m2 $x $pad_y
     rect via2 [expr {$x - 0.14}] [expr {$pad_y - 0.14}] [expr {$x + 0.14}] [expr {$pad_y + 0.14}]
     rect metal2 [expr {$x - 0.185}] [expr {$pad_y - 0.145}] [expr {$x + 0.185}] [expr {$pad_y + 0.145}]
+    rect metal3 [expr {$x - 0.25}] [expr {$pad_y - 0.25}] [expr {$x + 0.25}] [expr {$pad_y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$pad_y - 0.16}] [expr {$x + 0.16}] [expr {$pad_y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$pad_y - 0.165}] [expr {$x + 0.165}] [expr {$pad_y + 0.165}]
 }
-rect metal3 [expr {$x1 - 0.2}] [expr {$pad_y - 0.2}] [expr {$x5 + 0.2}] [expr {$pad_y + 0.2}]
+rect metal4 [expr {$x1 - 0.165}] [expr {$pad_y - 0.15}] [expr {$x5 + 0.165}] [expr {$pad_y + 0.15}]
 set ring_right [expr {$row_right + 1.6}]
 rect metal1 $out_x(6) [expr {$pad_y - 0.145}] $ring_right [expr {$pad_y + 0.145}]
 port_label RING [expr {$ring_right - 0.3}] [expr {$pad_y - 0.145}] $ring_right [expr {$pad_y + 0.145}]
 
 # start kick beside stage 1, RUN low pulls n1 up
-set a 1.6
+set a [expr {$stage_x(1) - 2.0}]
 set ky [expr {$pswitch_top - $kick_w - 0.5}]
 across $a $ky $kick_w $kick_l pdiff pdc $kick_type
 rect poly [expr {$a + $sd}] [expr {$ky - 0.5}] [expr {$a + $sd + $kick_l}] [expr {$ky + $kick_w + 0.13}]
