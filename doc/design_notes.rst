@@ -193,8 +193,9 @@ The freq bench at tt ran at 25.69 MHz where the pick's ring runs gave
 25.60 MHz for the same VCTRL, and the pick had put the 27 C error level with
 the drift, so the typical row had only 0.06 MHz left. The ring's kickback
 rides on VCTRL behind the op-amp's release switch, which the pick's ideal
-VCTRL source lacks. The pick now adds this offset to its 27 C term, and the
-freq bench gives 25.55 MHz and a drift of 2.55 %.
+VCTRL source lacks. The pick added this offset to its 27 C term, and the
+freq bench gave 25.55 MHz and a drift of 2.55 %. The typed offset has since
+given way to a bench term that ``make pick`` measures at every corner (below).
 
 Op-amp loop bench on a stale sensor
 -----------------------------------
@@ -207,3 +208,83 @@ builds VREG with the regulator from AVDD, VTHRM and VR with the ctat, and VPS
 with rawtick_core itself. The core's RUN is held low, so its start kick parks
 the ring (n1 at 1.49 V, the other nodes at the rails, tt) and VCTRL sees the real starving gates as a linear load. At tt the
 bench's VCTRL (0.166 V) now equals the freq bench's.
+
+Pick over every corner, with a corner gain
+------------------------------------------
+
+The pick first ran its blocks at tt only, with G fixed at 1.2. ``make pick``
+now runs the veb, sensor and ring decks at each corner of
+``signoff/rawtick.limits.toml`` at -40, 27 and 125 C, and at tt over the seven
+temperatures of the drift row. Each deck loads the same model cards that the
+sign-off writes into its run.sp for that corner, so slow and fast also move
+the resistors and capacitors. The pnp's current follows absolute res_high_po,
+which is why the veb deck runs at each corner's res setting. VREG in every
+deck is ``pick::vreg``, so a ring on a raised rail is picked with
+``--vreg``.
+
+The sweep chooses thermal gain, offset and G together. A point's score is the
+largest of three ratios: the worst frequency error over every corner and
+temperature against 10 %, the error at tt 27 C against 3 %, and the tt drift
+(largest difference from the 27 C error) against 3 %. A score under 1 meets
+every bar. Among points within 0.01 of the lowest score, the one with the
+smallest worst error wins.
+
+The chain's lengths are effective lengths. Each res_high_po adds
+0.247 um to its drawn length in the kit's model, and its head of
+345.8 Ohm over weff + 0.1558 adds a body-equivalent length, so at
+W = 0.5 um every resistor gains 1.053 um. ``pick::ends`` computes this from
+``pick::resistor_width``, and ``make pick`` checks it against a run of two
+resistors of 20 um and 200 um at 30 C (``runs/pick/resistor_tt_30.log``),
+which gives 1.0529 um, equal to the model's figure. The schematics still carry
+W = 0.5 um, so a wider chain changes them together with that variable.
+
+Bench term in place of the typed offset
+---------------------------------------
+
+With the committed trim, the freq bench at tt 27 C ran at 19.96 MHz where the
+pick's ring run gave 19.90 MHz at the same VCTRL of 0.2185 V, 0.32 % apart. To
+find the cause we ran the ring and shifter alone in plain ngspice decks with
+the sign-off's tt header at 27 C, changing one thing at a time, and measured
+30 ring cycles from 2 us as the bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREG
+     - VCTRL driven by
+     - Frequency
+     - Against the row above
+   * - ideal 1.5015 V
+     - ideal source at 0.2185 V
+     - 19.896 MHz
+     -
+   * - ideal 1.50135 V (the bench's mean)
+     - ideal source at 0.2185 V
+     - 19.877 MHz
+     - -0.09 %
+   * - ideal 1.50135 V
+     - rawtick_opamp through its release switch, mean 0.2185 V
+     - 19.992 MHz
+     - +0.57 %
+   * - rawtick_regulator
+     - rawtick_opamp (freq bench)
+     - 19.959 MHz
+     - -0.16 %
+
+The op-amp's output path is the largest part. The ring's edges kick VCTRL
+through the starving gates, and behind the release switch and the op-amp's
+output the kicks do not average out, so the ring runs faster at the same mean
+VCTRL. The regulator takes back a quarter of it through its lower mean and its
+ripple. The pick's ring runs cannot use the real op-amp, though, because the
+sf corner at -40 C needs a VCTRL below the op-amp's floor, and the ring table
+must still bracket 25 MHz there.
+
+So the pick keeps its ideal VCTRL source and measures the difference instead.
+``make pick`` runs the freq bench itself (benches/freq.sp, the whole analog on
+the trim in place) at each corner at 27 C, then a ring run at the bench's own
+mean VCTRL, and writes 100 ln(f_bench / f_ring) into the ``bench`` column of
+``runs/pick.csv``. The sweep adds it to every error of that corner, at every
+temperature. The transient of these runs is 0.8 us longer than the bench's, so
+that a stale trim that leaves the ring near 15 MHz still gives its 30 cycles.
+A ring table from the candidate runs (``--ring``) has no bench term, since it
+belongs to the ring that the freq bench ran.

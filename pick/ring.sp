@@ -1,11 +1,11 @@
 * Rawtick pick: ring frequency against VCTRL over temperature
-.lib @LIB@ tt
+* models of the corner, as the sign-off loads them
+@HEADER@
 .include @ROOT@/build/xschem/rawtick_core.spice
 .include @ROOT@/build/xschem/rawtick_shifter.spice
 .temp @TEMP@
 
-* the regulator holds VREG 1.5 mV above its 1.5 V design value at tt (freq run)
-vreg vreg 0 1.5015
+vreg vreg 0 @VREG@
 vthrm vthrm 0 2.3
 vctrl vctrl 0 0.3
 xcore vreg vthrm vps vctrl 0 ring vreg rawtick_core
@@ -15,7 +15,7 @@ vdvdd dvdd 0 1.8
 xshifter vreg dvdd 0 ring vreg dvdd enl enl_b clk_raw rawtick_shifter
 craw clk_raw 0 20f
 
-.ic v(xcore.n1)=0 v(xcore.n2)=1.5
+.ic v(xcore.n1)=0 v(xcore.n2)=@VREG@
 
 .control
 set num_threads=1

@@ -1,10 +1,10 @@
 * Rawtick pick: sensor transfer VPS against VTHRM over temperature
-.lib @LIB@ tt
+* models of the corner, as the sign-off loads them
+@HEADER@
 .include @ROOT@/build/xschem/rawtick_core.spice
 .temp @TEMP@
 
-* the regulator holds VREG 1.5 mV above its 1.5 V design value at tt (freq run)
-vreg vreg 0 1.5015
+vreg vreg 0 @VREG@
 vthrm vthrm 0 2.3
 xcore vreg vthrm vps vreg 0 ring vreg rawtick_core
 

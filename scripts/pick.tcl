@@ -3,32 +3,52 @@
 package require Tcl 8.6
 
 namespace eval pick {
+    # the tt drift row; every other corner runs at the sign-off's three temperatures
     variable temperatures {-40 -15 10 27 60 90 125}
-    variable vreg 1.5
+    variable corner_temperatures {-40 27 125}
     variable target 25e6
 
-    # fixed part of the chain
-    variable opamp_gain 1.2
+    # The regulator holds VREG 1.5 mV above its 1.5 V design value at tt (freq run).
+    # A candidate ring on a raised rail sets this before the decks are written.
+    variable vreg 1.5015
+
+    # fixed part of the chain, effective lengths in um
     variable tap_length 2.0
     variable divider_total 341.0
     variable string_total 639.0
     variable opamp_input 278.0
 
-    # res_high_po at W = 0.5 um adds about 1.07 um of body to every drawn
-    # length: 0.247 um in the model's leff and the two heads (528 Ohm at 641 Ohm/um)
-    variable end_length 1.07
+    # every chain resistor is res_high_po at this width
+    variable resistor_width 0.5
 
-    # sweep grid
-    variable thermal_range {1.0 3.0 0.01}
-    variable offset_range {0.0 2.0 0.005}
+    # sweep grid: buffer thermal gain, offset in V, op-amp gain G = RFB / RIN
+    variable thermal_range {0.5 3.5 0.05}
+    variable offset_range {0.0 2.0 0.025}
+    variable gain_range {0.5 4.0 0.25}
 
-    # scores closer than this, in % of frequency, are a tie
-    variable tie 0.05
+    # bars in % of frequency: every corner and temperature, the tt 27 C point, the tt drift
+    variable corner_bar 10.0
+    variable typical_bar 3.0
+    variable drift_bar 3.0
 
-    # the freq bench runs this far above the pick's ring runs at the same VCTRL, in %
-    # (tt, 27 C: 25.69 MHz at 0.1645 V against 25.60 MHz from the ring runs), because
-    # the ring's kickback rides on VCTRL behind the op-amp's release switch
-    variable bench_offset 0.35
+    # scores closer than this are a tie (0.01 is 0.03 % of frequency on a 3 % bar)
+    variable tie 0.01
+}
+
+# res_high_po as the kit's model draws it (models_resistors.spice, parameters_res_nom.spice):
+# a body of 325 Ohm/sq over weff and l + 0.247, and one head of 345.8 Ohm over weff + 0.1558.
+# Returns the body length in um that the head and the length bias add to a drawn length.
+proc pick::ends {width} {
+    if {![string is double -strict $width] || $width <= 0.0} { error "ends: bad width $width" }
+    set body_sheet 325.0
+    set head_sheet 345.8312
+    set weff [expr {$width - 0.001 - 0.0672 * max(0.69 - $width, 0.0)}]
+    set head [expr {$head_sheet / ($weff + 0.1558)}]
+    return [expr {0.247 + $head * $weff / $body_sheet}]
+}
+
+namespace eval pick {
+    variable end_length [ends $resistor_width]
 }
 
 # Linear interpolation, xs rising
@@ -100,22 +120,47 @@ proc pick::worst {values} {
     return [list $index [lindex $values $index]]
 }
 
-# Table: temp,veb,vctrl25,sensitivity,vps_<vthrm>...; lines starting with # are skipped
-proc pick::read_table {path} {
-    if {![file readable $path]} { error "read_table: cannot read $path" }
+# Lines of a comma table without its # comments; fails on a missing or empty file
+proc pick::table_lines {path what} {
+    if {![file readable $path]} { error "$what: cannot read $path" }
     set handle [open $path]
+    set text [read $handle]
+    close $handle
     set lines {}
-    foreach line [split [string trim [read $handle]] \n] {
-        if {![string match #* $line]} { lappend lines $line }
+    foreach line [split [string trim $text] \n] {
+        set line [string trim $line]
+        if {$line ne {} && ![string match #* $line]} { lappend lines $line }
+    }
+    if {[llength $lines] < 2} { error "$what: $path: no rows" }
+    return $lines
+}
+
+proc pick::is_name {word} {
+    regexp {^[A-Za-z][A-Za-z0-9_]*$} $word
+}
+
+# Table: corner,temp,veb,vctrl25,sensitivity,bench,vps_<vthrm>...; a line "# vreg <V>"
+# names the rail the decks ran on, and must match pick::vreg
+proc pick::read_table {path} {
+    variable vreg
+    set lines [table_lines $path read_table]
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^#\s*vreg\s+(\S+)} $line -> rail]} {
+            if {![string is double -strict $rail] || abs($rail - $vreg) > 1e-6} {
+                close $handle
+                error "read_table: $path ran on VREG $rail V, the pick is set to $vreg V"
+            }
+        }
     }
     close $handle
 
     set header [split [lindex $lines 0] ,]
-    if {[lrange $header 0 3] ne {temp veb vctrl25 sensitivity}} {
-        error "read_table: $path: unexpected header [lrange $header 0 3]"
+    if {[lrange $header 0 5] ne {corner temp veb vctrl25 sensitivity bench}} {
+        error "read_table: $path: unexpected header [lrange $header 0 5]"
     }
     set sweep {}
-    foreach column [lrange $header 4 end] {
+    foreach column [lrange $header 6 end] {
         if {![regexp {^vps_([0-9.]+)$} $column -> vthrm]} {
             error "read_table: $path: bad column $column"
         }
@@ -124,20 +169,82 @@ proc pick::read_table {path} {
     if {[llength $sweep] < 2} { error "read_table: $path: no sensor sweep" }
 
     set rows {}
+    set seen {}
     foreach line [lrange $lines 1 end] {
         set cells [split $line ,]
         if {[llength $cells] != [llength $header]} {
             error "read_table: $path: row has [llength $cells] cells, header [llength $header]: $line"
         }
-        foreach cell $cells {
+        set corner [lindex $cells 0]
+        if {![is_name $corner]} { error "read_table: $path: not a corner name: $corner" }
+        foreach cell [lrange $cells 1 end] {
             if {![string is double -strict $cell]} { error "read_table: $path: not a number: $cell" }
         }
-        lassign $cells temp veb vctrl sensitivity
-        lappend rows [dict create temp $temp veb $veb vctrl25 $vctrl sensitivity $sensitivity \
-            vthrm $sweep vps [lrange $cells 4 end]]
+        lassign $cells corner temp veb vctrl sensitivity bench
+        set key [list $corner [expr {double($temp)}]]
+        if {$key in $seen} { error "read_table: $path: $corner at $temp C twice" }
+        lappend seen $key
+        lappend rows [dict create corner $corner temp $temp veb $veb vctrl25 $vctrl sensitivity $sensitivity \
+            bench $bench vthrm $sweep vps [lrange $cells 6 end]]
     }
-    if {[llength $rows] < 2} { error "read_table: $path: fewer than two temperatures" }
+    if {[llength [lsearch -all -index 0 $seen tt]] < 2} { error "read_table: $path: fewer than two tt temperatures" }
     return $rows
+}
+
+# Ring table of one candidate: candidate,corner,temp,vctrl25,sensitivity in any column
+# order, other columns ignored. Returns {corner temp vctrl25 sensitivity} lists.
+proc pick::read_rings {path candidate} {
+    set lines [table_lines $path read_rings]
+    set header [split [lindex $lines 0] ,]
+    set columns {}
+    foreach name {candidate corner temp vctrl25 sensitivity} {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} { error "read_rings: $path: no column $name" }
+        lappend columns $index
+    }
+    set result {}
+    set seen {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $header]} {
+            error "read_rings: $path: row has [llength $cells] cells, header [llength $header]: $line"
+        }
+        lassign [lmap index $columns { string trim [lindex $cells $index] }] name corner temp vctrl sensitivity
+        if {$name ne $candidate} continue
+        if {![is_name $corner]} { error "read_rings: $path: not a corner name: $corner" }
+        foreach cell [list $temp $vctrl $sensitivity] {
+            if {![string is double -strict $cell]} { error "read_rings: $path: not a number: $cell" }
+        }
+        set key [list $corner [expr {double($temp)}]]
+        if {$key in $seen} { error "read_rings: $path: $candidate $corner at $temp C twice" }
+        lappend seen $key
+        lappend result [list $corner $temp $vctrl $sensitivity]
+    }
+    if {$result eq {}} { error "read_rings: $path: no rows for candidate $candidate" }
+    return $result
+}
+
+# The pick's rows with the ring runs of another table in place of its own. Every ring
+# point needs its block row; block rows that the ring table lacks are left out. The bench
+# term belongs to the ring that the freq bench ran, so a candidate ring goes without it.
+proc pick::replace_rings {rows rings} {
+    set result {}
+    foreach ring $rings {
+        lassign $ring corner temp vctrl sensitivity
+        set found {}
+        foreach row $rows {
+            if {[dict get $row corner] eq $corner && abs([dict get $row temp] - $temp) < 0.01} {
+                set found $row
+                break
+            }
+        }
+        if {$found eq {}} { error "replace_rings: no block runs for $corner at $temp C" }
+        dict set found vctrl25 $vctrl
+        dict set found sensitivity $sensitivity
+        dict set found bench 0.0
+        lappend result $found
+    }
+    return $result
 }
 
 # Chain from the pnp to VCTRL.
@@ -146,8 +253,8 @@ proc pick::read_table {path} {
 #   VCTRL = (1 + G) VPS(VTHRM) - G VR
 # The op-amp's input resistor draws its current through the tap, so VTHRM
 # and VPS are solved together; the passes converge fast since Rtap is small.
-proc pick::predict {row thermal offset} {
-    variable opamp_gain
+# Returns {VTHRM VPS VCTRL}.
+proc pick::chain {row thermal offset gain} {
     variable tap_length
     variable string_total
     variable opamp_input
@@ -164,124 +271,158 @@ proc pick::predict {row thermal offset} {
         set vthrm $next
     }
     set vps [interpolate [dict get $row vthrm] [dict get $row vps] $vthrm]
-    return [expr {(1.0 + $opamp_gain) * $vps - $opamp_gain * $vr}]
+    return [list $vthrm $vps [expr {(1.0 + $gain) * $vps - $gain * $vr}]]
 }
 
-# Frequency error in % for a VCTRL, from the row's sensitivity
+proc pick::predict {row thermal offset gain} {
+    lindex [chain $row $thermal $offset $gain] 2
+}
+
+# Frequency error in % for a VCTRL, from the row's sensitivity, plus the row's bench term:
+# how far the whole analog at that corner runs above the ring runs at the same VCTRL
 proc pick::error_pct {row vctrl} {
     set delta [expr {($vctrl - [dict get $row vctrl25]) * 1000.0}]
-    return [expr {-[dict get $row sensitivity] * $delta}]
+    set bench [expr {[dict exists $row bench] ? [dict get $row bench] : 0.0}]
+    return [expr {-[dict get $row sensitivity] * $delta + $bench}]
 }
 
-proc pick::errors {rows thermal offset} {
+proc pick::errors {rows thermal offset gain} {
     set result {}
     foreach row $rows {
-        if {[catch {predict $row $thermal $offset} vctrl]} { return {} }
+        if {[catch {predict $row $thermal $offset $gain} vctrl]} { return {} }
         lappend result [error_pct $row $vctrl]
     }
     return $result
 }
 
-# The drift row and the typical row both allow 3 %: a point scores the larger of its
-# worst |e(T) - e(27 C)| and its |e(27 C)| as the freq bench will see it, errors in %
-# of 25 MHz.
+# A point scores the largest of three ratios to their bars: the worst |e| over every
+# corner and temperature, |e| at tt 27 C, and the tt drift, the largest |e(T) - e(27 C)|
+# over the tt rows. Errors are in % of 25 MHz; 1.0 sits on a bar.
 proc pick::score {rows errors} {
-    variable bench_offset
+    variable corner_bar
+    variable typical_bar
+    variable drift_bar
     if {[llength $rows] != [llength $errors]} { error "score: [llength $rows] rows, [llength $errors] errors" }
     set reference {}
+    set typical {}
     foreach row $rows value $errors {
+        if {[dict get $row corner] ne "tt"} continue
+        lappend typical $value
         if {abs([dict get $row temp] - 27) < 0.01} { set reference $value }
     }
-    if {$reference eq {}} { error "score: no 27 C row" }
-    set drifts {}
-    foreach value $errors { lappend drifts [expr {$value - $reference}] }
+    if {$reference eq {}} { error "score: no tt 27 C row" }
+    set drifts [lmap value $typical { expr {$value - $reference} }]
     set drift [expr {abs([lindex [worst $drifts] 1])}]
-    return [expr {max($drift, abs($reference + $bench_offset))}]
+    set spread [expr {abs([lindex [worst $errors] 1])}]
+    return [expr {max($spread / $corner_bar, abs($reference) / $typical_bar, $drift / $drift_bar)}]
 }
 
-# Points are {thermal offset score spread}, spread being the largest |e(T)|. The score
-# is often flat along the offset, so among the points that tie with the lowest score
-# the smallest spread wins, which centres the frequency over temperature. The earlier
-# point wins a full tie.
+# Points are {thermal offset gain score spread}, spread being the largest |e| over every
+# row. The score is often flat along one direction, so among the points that tie with
+# the lowest score the smallest spread wins. The earlier point wins a full tie.
 proc pick::choose {points} {
     variable tie
     if {[llength $points] == 0} { error "choose: no points" }
     set lowest Inf
     foreach point $points {
-        if {[llength $point] != 4} { error "choose: not a point: $point" }
+        if {[llength $point] != 5} { error "choose: not a point: $point" }
         foreach value $point {
             if {![string is double -strict $value]} { error "choose: not a number: $value" }
         }
-        set lowest [expr {min($lowest, [lindex $point 2])}]
+        set lowest [expr {min($lowest, [lindex $point 3])}]
     }
     set best {}
     foreach point $points {
-        if {[lindex $point 2] > $lowest + $tie} continue
-        if {$best eq {} || [lindex $point 3] < [lindex $best 3]} { set best $point }
+        if {[lindex $point 3] > $lowest + $tie} continue
+        if {$best eq {} || [lindex $point 4] < [lindex $best 4]} { set best $point }
     }
     return $best
 }
 
-proc pick::grid {rows thermals offsets} {
+# Whether a divider and buffer string can give this thermal gain and offset
+proc pick::buildable {thermal offset} {
+    variable vreg
+    set gain [expr {$thermal + $offset / $vreg}]
+    set weight [expr {$offset / $vreg / $gain}]
+    expr {$gain > 1.0 && $weight > 0.0 && $weight < 1.0}
+}
+
+proc pick::grid {rows thermals offsets gains} {
     set points {}
-    foreach thermal $thermals {
-        foreach offset $offsets {
-            set errors [errors $rows $thermal $offset]
-            if {$errors eq {}} continue
-            set spread [expr {abs([lindex [worst $errors] 1])}]
-            lappend points [list $thermal $offset [score $rows $errors] $spread]
+    foreach gain $gains {
+        foreach thermal $thermals {
+            foreach offset $offsets {
+                if {![buildable $thermal $offset]} continue
+                set errors [errors $rows $thermal $offset $gain]
+                if {$errors eq {}} continue
+                set spread [expr {abs([lindex [worst $errors] 1])}]
+                lappend points [list $thermal $offset $gain [score $rows $errors] $spread]
+            }
         }
     }
     return $points
 }
 
-# Grid sweep, then a grid one step each way around its choice at a tenth of the step:
-# an offset step alone moves VCTRL by about 3 mV, over 1 % of frequency
+# Values from first to last in steps, inside the range {low high}
+proc pick::steps {first last step range} {
+    lassign $range low high
+    set values {}
+    for {set i 0} {$first + $i * $step <= $last + 1e-9} {incr i} {
+        set value [expr {$first + $i * $step}]
+        if {$value >= $low - 1e-9 && $value <= $high + 1e-9} { lappend values $value }
+    }
+    return $values
+}
+
+# Coarse grid over the three ranges, then two finer grids, each two steps of the one
+# before either side of its choice at a fifth of the step: an offset step alone moves
+# VCTRL by about 3 mV times (1 + G), over 2 % of frequency. Returns {thermal offset gain score}.
 proc pick::sweep {rows} {
     variable thermal_range
     variable offset_range
-    lassign $thermal_range tfirst tlast tstep
-    lassign $offset_range ofirst olast ostep
-    set thermals {}
-    for {set i 0} {$tfirst + $i * $tstep <= $tlast + 1e-9} {incr i} {
-        lappend thermals [expr {$tfirst + $i * $tstep}]
+    variable gain_range
+    set ranges [list $thermal_range $offset_range $gain_range]
+    set axes {}
+    set sizes {}
+    foreach range $ranges {
+        lassign $range first last step
+        lappend axes [steps $first $last $step [list $first $last]]
+        lappend sizes $step
     }
-    set offsets {}
-    for {set j 0} {$ofirst + $j * $ostep <= $olast + 1e-9} {incr j} {
-        lappend offsets [expr {$ofirst + $j * $ostep}]
+    set best {}
+    for {set level 0} {$level < 3} {incr level} {
+        if {$level > 0} {
+            set axes {}
+            set finer {}
+            foreach range $ranges size $sizes centre [lrange $best 0 2] {
+                set step [expr {$size / 5.0}]
+                lappend axes [steps [expr {$centre - 2 * $size}] [expr {$centre + 2 * $size}] $step [lrange $range 0 1]]
+                lappend finer $step
+            }
+            set sizes $finer
+        }
+        set points [grid $rows {*}$axes]
+        if {$points eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
+        set best [choose $points]
     }
-    set points [grid $rows $thermals $offsets]
-    if {$points eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
-    lassign [choose $points] tcentre ocentre
-
-    set thermals {}
-    set offsets {}
-    for {set i -10} {$i <= 10} {incr i} {
-        set thermal [expr {$tcentre + $i * $tstep / 10.0}]
-        if {$thermal >= $tfirst - 1e-9 && $thermal <= $tlast + 1e-9} { lappend thermals $thermal }
-        set offset [expr {$ocentre + $i * $ostep / 10.0}]
-        if {$offset >= $ofirst - 1e-9 && $offset <= $olast + 1e-9} { lappend offsets $offset }
-    }
-    lassign [choose [grid $rows $thermals $offsets]] thermal offset value
-    return [list $thermal $offset $value]
+    return [lrange $best 0 3]
 }
 
-# Drawn lengths in um at W = 0.5 um; the totals are effective lengths.
+# Drawn lengths in um at the chain's width; the totals are effective lengths.
 #   VCT = (1 - k) VEB + k VREG, VR = g VCT
 #   thermal = g (1 - k), offset = g k VREG
-proc pick::lengths {thermal offset} {
+proc pick::lengths {thermal offset opamp_gain} {
     variable vreg
-    variable opamp_gain
     variable tap_length
     variable divider_total
     variable string_total
     variable opamp_input
     variable end_length
-    set gain [expr {$thermal + $offset / $vreg}]
-    set weight [expr {$offset / $vreg / $gain}]
-    if {$gain <= 1.0 || $weight <= 0.0 || $weight >= 1.0} {
+    if {![buildable $thermal $offset]} {
         error "lengths: no divider gives thermal $thermal and offset $offset"
     }
+    set gain [expr {$thermal + $offset / $vreg}]
+    set weight [expr {$offset / $vreg / $gain}]
     set lower [expr {$string_total - $tap_length - $end_length}]
     set ground [expr {$lower / $gain}]
     set feedback [expr {$lower - $ground}]
@@ -295,15 +436,17 @@ proc pick::lengths {thermal offset} {
         l_opamp_input $opamp_input \
         l_opamp_feedback [expr {$opamp_gain * $input - $end_length}]]
     dict for {name value} $result {
+        if {$value < 0.0} { error "lengths: $name would be [format %.2f $value] um" }
         dict set result $name [format %.2f $value]
     }
     return $result
 }
 
 proc pick::write_include {path lengths} {
+    variable resistor_width
     set handle [open $path w]
     puts $handle "* Generated file: written by scripts/pick_resistors.tcl from runs/pick.csv; make pick rewrites it"
-    puts $handle "* res_high_po lengths in um, all at W = 0.5 um"
+    puts $handle "* res_high_po lengths in um, all at W = $resistor_width um"
     dict for {name value} $lengths {
         puts $handle ".param $name = $value"
     }
@@ -323,4 +466,145 @@ proc pick::run_folder {folder generator} {
 
 proc pick::library {} {
     file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice
+}
+
+# Corners of a limits file: {name process res cap vdd dvdd} for each [[corner]], res and
+# cap "typ" where the corner leaves them out
+proc pick::corners {path} {
+    if {![file readable $path]} { error "corners: cannot read $path" }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set result {}
+    set current {}
+    foreach line [concat $lines {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$current ne {}} {
+                foreach key {name process vdd dvdd} {
+                    if {![dict exists $current $key]} { error "corners: $path: a corner without $key" }
+                }
+                lappend result [lmap key {name process res cap vdd dvdd} { dict get $current $key }]
+            }
+            set current [expr {$line eq {[[corner]]} ? [dict create res typ cap typ] : {}}]
+            continue
+        }
+        if {$current eq {} || $line eq {} || [string match #* $line]} continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { error "corners: $path: cannot read: $line" }
+        if {$key in {name process res cap}} {
+            if {![regexp {^"([a-z_]+)"$} $value -> word]} { error "corners: $path: cannot read: $line" }
+            dict set current $key $word
+        } elseif {$key eq "vdd"} {
+            if {![string is double -strict $value]} { error "corners: $path: cannot read: $line" }
+            dict set current vdd $value
+        } elseif {$key eq "params"} {
+            if {![regexp {dvdd\s*=\s*([0-9.]+)} $value -> dvdd]} { error "corners: $path: no dvdd in: $line" }
+            dict set current dvdd $dvdd
+        }
+    }
+    if {$result eq {}} { error "corners: $path: no corners" }
+    return $result
+}
+
+# Kit standard cells that a deck instantiates, copied from the kit's netlist as the
+# sign-off supplies them
+proc pick::kit_cells {text} {
+    set names [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]]
+    if {$names eq {}} { return {} }
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set handle [open $path]
+    set cards [split [read $handle] \n]
+    close $handle
+    set result {}
+    foreach name $names {
+        set start [lsearch -regexp $cards "^\\.subckt $name\\s"]
+        if {$start < 0} { error "kit_cells: no $name in $path" }
+        set end [lsearch -start $start -regexp $cards {^\.ends}]
+        lappend result {*}[lrange $cards $start $end]
+    }
+    return [join $result \n]
+}
+
+# The model cards that the sign-off loads for a corner: the kit's section for the
+# process with every include made absolute, and the passive files swapped for the
+# corner's res and cap, which the kit pairs with typical transistors only
+proc pick::header {process res cap} {
+    set library [library]
+    set folder [file dirname $library]
+    set handle [open $library]
+    set cards [split [read $handle] \n]
+    close $handle
+    set start [lsearch -regexp $cards "^\\.lib $process\\s*\$"]
+    if {$start < 0} { error "header: no section $process in $library" }
+    set lines {}
+    foreach line [lrange $cards [expr {$start + 1}] end] {
+        if {[regexp {^\.endl} $line]} break
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            lappend lines ".include [file join $folder $file]"
+        } elseif {[regexp {^\.lib\s} $line]} {
+            error "header: section $process calls another section"
+        } elseif {[string match .* $line]} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    if {$res ne "typ" || $cap ne "typ"} {
+        if {$res eq "typ" || $cap eq "typ"} { error "header: res $res and cap $cap must move together" }
+        if {![string match *res_nom* $text]} { error "header: section $process names no passive corner" }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $text]
+    }
+    return $text
+}
+
+# Runs decks in their folders, at most limit ngspice at once, and returns
+# {deck output ...}. A deck that fails, prints an error, or runs without HSPICE
+# compatibility fails them all.
+proc pick::simulate {decks limit} {
+    variable jobs
+    set jobs [dict create waiting $decks running 0 outputs {} failures {}]
+    while {[dict get $jobs waiting] ne {} || [dict get $jobs running] > 0} {
+        while {[dict get $jobs waiting] ne {} && [dict get $jobs running] < $limit} {
+            set waiting [dict get $jobs waiting]
+            set deck [lindex $waiting 0]
+            dict set jobs waiting [lrange $waiting 1 end]
+            set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh \
+                [file dirname $deck] [file tail $deck]] r]
+            fconfigure $channel -blocking 0
+            dict set jobs output,$channel {}
+            fileevent $channel readable [list pick::collect $channel $deck]
+            dict incr jobs running
+        }
+        vwait pick::jobs
+    }
+    if {[dict get $jobs failures] ne {}} { error "simulate: [join [dict get $jobs failures] {; }]" }
+    return [dict get $jobs outputs]
+}
+
+proc pick::collect {channel deck} {
+    variable jobs
+    dict append jobs output,$channel [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set output [dict get $jobs output,$channel]
+    dict unset jobs output,$channel
+    set log [file rootname $deck].log
+    set handle [open $log w]
+    puts -nonewline $handle $output
+    close $handle
+    if {[catch {close $channel} message]} {
+        dict lappend jobs failures "ngspice failed on $deck (see $log)"
+    } elseif {![string match "*Compatibility modes selected: hs a*" $output]} {
+        dict lappend jobs failures "ngspice ran $deck without HSPICE compatibility"
+    } else {
+        # a failed measure is a missing point, which the caller counts
+        foreach line [split $output \n] {
+            if {[regexp {^\s*(Error|ERROR)\y} $line] && ![regexp {^\s*Error: measure\s} $line]} {
+                dict lappend jobs failures "$deck: [string trim $line]"
+                break
+            }
+        }
+    }
+    dict lappend jobs outputs $deck $output
+    dict incr jobs running -1
 }

@@ -1,21 +1,52 @@
 #!/usr/bin/env tclsh
 # Picks the chain's resistor lengths from runs/pick.csv
+# usage: tclsh scripts/pick_resistors.tcl ?--table PATH? ?--include PATH? ?--vreg VOLTS?
+#                                         ?--ring PATH --candidate NAME?
+# With --ring, the candidate's rows of that table stand in for the pick's own ring runs,
+# and no include is written.
 
 source [file join [file dirname [info script]] pick.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set table [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root runs pick.csv]}]
-set include [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root spice rawtick_trim.spice]}]
+set options [dict create --table [file join $root runs pick.csv] \
+    --include [file join $root spice rawtick_trim.spice] --ring {} --candidate {}]
+set bad [expr {[llength $argv] % 2}]
+foreach {option value} $argv {
+    if {$option eq "--vreg"} {
+        set pick::vreg $value
+    } elseif {[dict exists $options $option]} {
+        dict set options $option $value
+    } else {
+        set bad 1
+    }
+}
+set ring [dict get $options --ring]
+set candidate [dict get $options --candidate]
+if {$bad || ($ring eq {}) != ($candidate eq {})} {
+    puts stderr "usage: pick_resistors.tcl ?--table PATH? ?--include PATH? ?--vreg VOLTS? ?--ring PATH --candidate NAME?"
+    exit 2
+}
 
-set rows [pick::read_table $table]
-lassign [pick::sweep $rows] thermal offset worst
-set lengths [pick::lengths $thermal $offset]
-pick::write_include $include $lengths
+set rows [pick::read_table [dict get $options --table]]
+if {$ring ne {}} {
+    set rows [pick::replace_rings $rows [pick::read_rings $ring $candidate]]
+    puts "ring runs of $candidate from $ring, [llength $rows] points"
+}
+lassign [pick::sweep $rows] thermal offset gain score
+set lengths [pick::lengths $thermal $offset $gain]
 
-puts [format "thermal gain %.3f, offset %.3f V, predicted score %.2f %% (larger of drift from 27 C and the 27 C error with the bench offset of $pick::bench_offset %%)" $thermal $offset $worst]
+puts [format "thermal gain %.3f, offset %.4f V, G %.3f (corner gain %.3f), score %.3f" \
+    $thermal $offset $gain [expr {1.0 + $gain}] $score]
+puts [format "  bars: every point %.0f %%, tt 27 C %.0f %%, tt drift %.0f %%" \
+    $pick::corner_bar $pick::typical_bar $pick::drift_bar]
 foreach row $rows {
-    set vctrl [pick::predict $row $thermal $offset]
-    puts [format "  %5.0f C  VCTRL %.4f V  target %.4f V  error %+.2f %%" \
-        [dict get $row temp] $vctrl [dict get $row vctrl25] [pick::error_pct $row $vctrl]]
+    lassign [pick::chain $row $thermal $offset $gain] vthrm vps vctrl
+    puts [format "  %-5s %5.0f C  VTHRM %.4f V  VPS %.4f V  VCTRL %.4f V  target %.4f V  error %+.2f %%" \
+        [dict get $row corner] [dict get $row temp] $vthrm $vps $vctrl [dict get $row vctrl25] \
+        [pick::error_pct $row $vctrl]]
 }
 dict for {name value} $lengths { puts "  $name = $value" }
+if {$ring eq {}} {
+    pick::write_include [dict get $options --include] $lengths
+    puts "wrote [dict get $options --include]"
+}

@@ -10,15 +10,22 @@ if {$corner eq "" || $temp eq ""} {
 source [file join [file dirname [info script]] pick.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set library [pick::library]
 set folder [file join $root runs sensor]
 pick::run_folder $folder scripts/sensor_corner.tcl
 
 set handle [open [file join $root pick sensor.sp]]
 set text [read $handle]
 close $handle
-set text [string map [list ".lib @LIB@ tt" ".lib @LIB@ $corner"] $text]
-set text [string map [list @LIB@ $library @ROOT@ $root @TEMP@ $temp] $text]
+set found {}
+foreach entry [pick::corners [file join $root signoff rawtick.limits.toml]] {
+    if {[lindex $entry 0] eq $corner} { set found $entry }
+}
+if {$found eq {}} {
+    puts stderr "no corner $corner in signoff/rawtick.limits.toml"
+    exit 2
+}
+set header [pick::header {*}[lrange $found 1 3]]
+set text [string map [list @HEADER@ $header @ROOT@ $root @TEMP@ $temp @VREG@ $pick::vreg] $text]
 set path [file join $folder sensor_${corner}_$temp.sp]
 set handle [open $path w]
 puts -nonewline $handle $text

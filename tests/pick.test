@@ -5,7 +5,6 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts pick.tcl]
-set pick::opamp_gain 1.2
 set pick::tap_length 0.0
 set pick::end_length 0.0
 
@@ -49,73 +48,98 @@ test worst-tie {equal magnitudes keep the first} -body { pick::worst {3.0 -3.0} 
 test worst-tie-reversed {equal magnitudes keep the first, other order} -body { pick::worst {-3.0 3.0} } -result {0 -3.0}
 test worst-garbled {a word among the values fails} -body { pick::worst {1.0 x} } -returnCodes error -match glob -result {*not a number*}
 
-# score: the larger of the drift from 27 C and the 27 C error
-proc temps {args} { lmap t $args { dict create temp $t } }
-set bench_offset $pick::bench_offset
-set pick::bench_offset 0.0
-test score-drift {drift from 27 C decides} -body {
-    near [pick::score [temps -40 27 125] {2.0 -1.0 0.5}] 3.0 1e-9
+# score: the largest of the corner, typical and drift terms, each over its bar
+proc points {args} { lmap point $args { dict create corner [lindex $point 0] temp [lindex $point 1] } }
+set bars [list $pick::corner_bar $pick::typical_bar $pick::drift_bar]
+lassign {10.0 3.0 3.0} pick::corner_bar pick::typical_bar pick::drift_bar
+test score-drift {the tt drift from 27 C decides} -body {
+    near [pick::score [points {tt -40} {tt 27} {tt 125}] {2.0 -1.0 0.5}] 1.0 1e-9
 } -result 1
-test score-reference {the 27 C error decides} -body {
-    near [pick::score [temps -40 27 125] {0.5 2.5 1.0}] 2.5 1e-9
+test score-typical {the tt 27 C error decides} -body {
+    near [pick::score [points {tt -40} {tt 27} {tt 125}] {2.0 2.4 2.0}] 0.8 1e-9
+} -result 1
+test score-corner {the worst corner decides} -body {
+    near [pick::score [points {tt -40} {tt 27} {slow -40} {fast 125}] {0.3 0.0 -7.0 5.0}] 0.7 1e-9
+} -result 1
+test score-corner-drift {a corner far from tt 27 C is no drift} -body {
+    near [pick::score [points {tt -40} {tt 27} {sf 125}] {0.3 0.0 6.0}] 0.6 1e-9
 } -result 1
 test score-sign {a drift below the 27 C point counts by its size} -body {
-    near [pick::score [temps -40 27 125] {-4.0 0.0 1.0}] 4.0 1e-9
+    near [pick::score [points {tt -40} {tt 27} {tt 125}] {-4.5 0.0 1.0}] 1.5 1e-9
 } -result 1
-test score-order {the 27 C row is found wherever it stands} -body {
-    near [pick::score [temps 27 -40 125] {-1.0 2.0 0.5}] 3.0 1e-9
-} -result 1
-test score-no-reference {a table without 27 C fails} -body {
-    pick::score [temps -40 125] {1.0 2.0}
-} -returnCodes error -match glob -result {*no 27 C row*}
+test score-order {the tt 27 C row is found wherever it stands} -body {
+    list [near [pick::score [points {slow 27} {tt 27} {tt -40}] {1.0 -1.0 2.0}] 1.0 1e-9] \
+        [near [pick::score [points {tt -40} {slow 27} {tt 27}] {2.0 1.0 -1.0}] 1.0 1e-9]
+} -result {1 1}
+test score-no-reference {a table without tt 27 C fails, even with 27 C at another corner} -body {
+    pick::score [points {tt -40} {slow 27}] {1.0 2.0}
+} -returnCodes error -match glob -result {*no tt 27 C row*}
 test score-short {fewer errors than rows fails} -body {
-    pick::score [temps -40 27 125] {1.0 2.0}
+    pick::score [points {tt -40} {tt 27} {tt 125}] {1.0 2.0}
 } -returnCodes error -match glob -result {*rows*}
-test score-bench {the bench offset adds to the 27 C error} -body {
-    set pick::bench_offset 0.35
-    near [pick::score [temps -40 27 125] {2.0 2.5 2.0}] 2.85 1e-9
-} -cleanup { set pick::bench_offset 0.0 } -result 1
-test score-bench-sign {the bench offset shrinks a negative 27 C error} -body {
-    set pick::bench_offset 0.35
-    near [pick::score [temps -40 27 125] {-2.0 -2.5 -2.0}] 2.15 1e-9
-} -cleanup { set pick::bench_offset 0.0 } -result 1
 
-# choosing among grid points {thermal offset score spread}
+# choosing among grid points {thermal offset gain score spread}
 test choose-score {a lower score beyond the tie wins over a smaller spread} -body {
-    lindex [pick::choose {{1 0 2.0 1.0} {2 0 1.0 3.0}}] 0
+    lindex [pick::choose {{1 0 1 0.50 1.0} {2 0 1 0.30 3.0}}] 0
 } -result 2
 test choose-score-reversed {the same, other order} -body {
-    lindex [pick::choose {{2 0 1.0 3.0} {1 0 2.0 1.0}}] 0
+    lindex [pick::choose {{2 0 1 0.30 3.0} {1 0 1 0.50 1.0}}] 0
 } -result 2
 test choose-spread {within the tie the smaller spread wins} -body {
-    lindex [pick::choose {{1 0 1.00 3.0} {2 0 1.04 1.0}}] 0
+    lindex [pick::choose {{1 0 1 0.300 3.0} {2 0 1 0.305 1.0}}] 0
 } -result 2
 test choose-spread-reversed {the same, other order} -body {
-    lindex [pick::choose {{2 0 1.04 1.0} {1 0 1.00 3.0}}] 0
+    lindex [pick::choose {{2 0 1 0.305 1.0} {1 0 1 0.300 3.0}}] 0
 } -result 2
+test choose-gain {the gain is carried with its point} -body {
+    lrange [pick::choose {{1 0 2.5 0.2 1.0} {1 0 1.0 0.4 1.0}}] 0 2
+} -result {1 0 2.5}
 test choose-tie {a full tie keeps the earlier point} -body {
-    list [lindex [pick::choose {{1 0 1.0 2.0} {2 0 1.0 2.0}}] 0] [lindex [pick::choose {{2 0 1.0 2.0} {1 0 1.0 2.0}}] 0]
+    list [lindex [pick::choose {{1 0 1 0.3 2.0} {2 0 1 0.3 2.0}}] 0] [lindex [pick::choose {{2 0 1 0.3 2.0} {1 0 1 0.3 2.0}}] 0]
 } -result {1 2}
 test choose-garbled {a word in a point fails} -body {
-    pick::choose {{1 0 x 2.0}}
+    pick::choose {{1 0 1 x 2.0}}
 } -returnCodes error -match glob -result {*not a number*}
 test choose-short {a point without its spread fails} -body {
-    pick::choose {{1 0 1.0}}
+    pick::choose {{1 0 1 0.3}}
 } -returnCodes error -match glob -result {*not a point*}
 test choose-empty {no points fail} -body {
     pick::choose {}
 } -returnCodes error -match glob -result {*no points*}
 
 # table and sweep
-test sweep-known {the made-up table's exact point is found} -body {
+test sweep-known {the made-up table's exact point, G included, is found} -body {
     set rows [pick::read_table [file join $here cases pick_known.csv]]
-    lassign [pick::sweep $rows] thermal offset worst
-    list [near $thermal 2.0 0.005] [near $offset 1.0 0.0025] [expr {$worst < 0.02}]
-} -result {1 1 1}
+    lassign [pick::sweep $rows] thermal offset gain worst
+    list [near $thermal 2.0 0.002] [near $offset 1.0 0.001] [near $gain 1.5 0.01] [expr {$worst < 0.005}]
+} -result {1 1 1 1}
+test sweep-unequal {unequal worst points give one answer in either row order} -body {
+    set forward [pick::sweep [pick::read_table [file join $here cases pick_unequal.csv]]]
+    set backward [pick::sweep [pick::read_table [file join $here cases pick_unequal_reversed.csv]]]
+    list [expr {$forward eq $backward}] [expr {[lindex $forward 3] > 0.05}]
+} -result {1 1}
 test error-sign {a VCTRL above the target gives a negative frequency error} -body {
     set row [dict create vctrl25 0.3 sensitivity 0.7]
     near [pick::error_pct $row 0.31] -7.0 1e-9
 } -result 1
+test error-bench {the bench term adds to the error} -body {
+    set row [dict create vctrl25 0.3 sensitivity 0.7 bench 0.4]
+    near [pick::error_pct $row 0.31] -6.6 1e-9
+} -result 1
+test sweep-bench {a bench term moves the offset so that the whole analog lands on 25 MHz} -body {
+    set rows [lmap row [pick::read_table [file join $here cases pick_known.csv]] { dict set row bench 0.7 }]
+    lassign [pick::sweep $rows] thermal offset gain worst
+    # 0.7 % at 0.7 %/mV is 1 mV of VCTRL more, from the offset alone
+    list [near $thermal 2.0 0.002] [near $offset 1.001 0.001] [near $gain 1.5 0.01] [expr {$worst < 0.005}]
+} -result {1 1 1 1}
+test rings-no-bench {a candidate ring's rows carry no bench term} -body {
+    set rows [lmap row [pick::read_table [file join $here cases pick_known.csv]] { dict set row bench 0.7 }]
+    set rows [pick::replace_rings $rows [pick::read_rings [file join $here cases rings_known.csv] std15]]
+    lsort -unique [lmap row $rows { dict get $row bench }]
+} -result 0.0
+test table-corners {rows keep their corner} -body {
+    lmap row [pick::read_table [file join $here cases pick_known.csv]] { dict get $row corner }
+} -result {tt tt tt slow fast}
 test table-missing {a missing table fails} -body {
     pick::read_table [file join $here cases no_such_table.csv]
 } -returnCodes error -match glob -result {*cannot read*}
@@ -128,37 +152,117 @@ test table-short {a short row fails} -body {
 test table-header {a misnamed column fails} -body {
     pick::read_table [file join $here cases pick_bad_header.csv]
 } -returnCodes error -match glob -result {*header*}
+test table-corner {a number where the corner stands fails} -body {
+    pick::read_table [file join $here cases pick_bad_corner.csv]
+} -returnCodes error -match glob -result {*corner name*}
+test table-rail {a table from another VREG fails} -body {
+    set path [file join [tcltest::temporaryDirectory] pick_rail.csv]
+    set handle [open $path w]
+    puts $handle "# vreg 1.8"
+    puts -nonewline $handle [tcltest::viewFile [file join $here cases pick_known.csv]]
+    close $handle
+    pick::read_table $path
+} -cleanup { file delete $path } -returnCodes error -match glob -result {*VREG 1.8*}
+
+# ring tables from the candidate runs
+test rings-known {a candidate's rows replace the pick's own ring runs} -body {
+    set rows [pick::read_table [file join $here cases pick_known.csv]]
+    set rows [pick::replace_rings $rows [pick::read_rings [file join $here cases rings_known.csv] std18]]
+    lassign [pick::sweep $rows] thermal offset gain worst
+    list [llength $rows] [near $thermal 2.0 0.002] [near $offset 1.0 0.001] [near $gain 2.0 0.01] [expr {$worst < 0.005}]
+} -result {5 1 1 1 1}
+test rings-candidate {only the named candidate's rows are read} -body {
+    lmap ring [pick::read_rings [file join $here cases rings_known.csv] std15] { lindex $ring 2 }
+} -result {0.600000 0.400000 0.200000 0.150000 0.650000}
+test rings-unknown {a candidate without rows fails} -body {
+    pick::read_rings [file join $here cases rings_known.csv] lvt15
+} -returnCodes error -match glob -result {*no rows for candidate lvt15*}
+test rings-missing {a missing ring table fails} -body {
+    pick::read_rings [file join $here cases no_such_rings.csv] std15
+} -returnCodes error -match glob -result {*cannot read*}
+test rings-garbled {a word in a ring cell fails} -body {
+    pick::read_rings [file join $here cases rings_garbled.csv] std15
+} -returnCodes error -match glob -result {*not a number*}
+test rings-no-block-run {a ring point without its block runs fails} -body {
+    set rows [pick::read_table [file join $here cases pick_known.csv]]
+    pick::replace_rings $rows {{sf 125 0.3 0.7}}
+} -returnCodes error -match glob -result {*no block runs for sf at 125*}
+test rings-script {the script scores a ring table and writes no include} -body {
+    set include [file join [tcltest::temporaryDirectory] trim_from_rings.spice]
+    file delete $include
+    set output [exec tclsh [file join $here .. scripts pick_resistors.tcl] \
+        --table [file join $here cases pick_known.csv] --include $include \
+        --ring [file join $here cases rings_known.csv] --candidate std15]
+    list [regexp {thermal gain [0-9.]+, offset [0-9.]+ V, G [0-9.]+ \(corner gain [0-9.]+\), score [0-9.]+} $output] \
+        [llength [regexp -all -inline -line {error [-+][0-9.]+ %$} $output]] [file exists $include]
+} -result {1 5 0}
 
 # lengths
-test lengths-known {divider and string for thermal 2, offset 1.5 V} -body {
-    set saved [list $pick::divider_total $pick::string_total $pick::opamp_input]
-    lassign {300.0 600.0 250.0} pick::divider_total pick::string_total pick::opamp_input
-    set lengths [pick::lengths 2.0 1.5]
-    lassign $saved pick::divider_total pick::string_total pick::opamp_input
-    dict values $lengths
-} -result {200.00 100.00 0.00 400.00 200.00 250.00 300.00}
+set saved [list $pick::divider_total $pick::string_total $pick::opamp_input $pick::vreg]
+test lengths-known {divider and string for thermal 2, offset 1.5 V, G 1.2} -body {
+    lassign {300.0 600.0 250.0 1.5} pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    dict values [pick::lengths 2.0 1.5 1.2]
+} -cleanup { lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg } \
+    -result {200.00 100.00 0.00 400.00 200.00 250.00 300.00}
+test lengths-gain {the op-amp's feedback follows G} -body {
+    lassign {300.0 600.0 250.0 1.5} pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    dict get [pick::lengths 2.0 1.5 2.4] l_opamp_feedback
+} -cleanup { lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg } -result 600.00
+test lengths-rail {the divider follows VREG} -body {
+    lassign {300.0 600.0 250.0 1.8} pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    lrange [dict values [pick::lengths 2.0 1.8 1.2]] 0 1
+} -cleanup { lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg } -result {200.00 100.00}
 test predict-tap {current through the tap raises VTHRM and so VCTRL} -body {
     set row [dict create veb 0.7 vthrm {1.5 3.5} vps {0.5 2.5}]
-    set plain [pick::predict $row 2.0 1.0]
+    set plain [pick::predict $row 2.0 1.0 1.2]
     set pick::tap_length 100.0
-    set loaded [pick::predict $row 2.0 1.0]
+    set loaded [pick::predict $row 2.0 1.0 1.2]
     set pick::tap_length 0.0
     # VR = 2.4, Rtap 100 of 639: VTHRM = 2.4 + 100 (2.4 / 539 + (2.4 - VPS) / 278) solved with VPS = VTHRM - 1
     set vthrm [expr {(2.4 + 100 * (2.4 / 539.0 + 3.4 / 278.0)) / (1 + 100 / 278.0)}]
     list [near $plain [expr {2.2 * 1.4 - 1.2 * 2.4}] 1e-9] [near $loaded [expr {2.2 * ($vthrm - 1) - 1.2 * 2.4}] 1e-6]
 } -result {1 1}
+test predict-gain {the corner gain scales the sensor's shift} -body {
+    set low [dict create veb 0.7 vthrm {1.5 3.5} vps {0.5 2.5}]
+    set high [dict create veb 0.7 vthrm {1.5 3.5} vps {0.6 2.6}]
+    near [expr {[pick::predict $high 2.0 1.0 2.0] - [pick::predict $low 2.0 1.0 2.0]}] 0.3 1e-9
+} -result 1
 test lengths-ends {every drawn length gives up the resistor ends} -body {
-    set saved [list $pick::divider_total $pick::string_total $pick::opamp_input]
-    lassign {300.0 600.0 250.0} pick::divider_total pick::string_total pick::opamp_input
+    lassign {300.0 600.0 250.0 1.5} pick::divider_total pick::string_total pick::opamp_input pick::vreg
     set pick::end_length 1.0
-    set lengths [pick::lengths 2.0 1.5]
+    dict values [pick::lengths 2.0 1.5 1.2]
+} -cleanup {
     set pick::end_length 0.0
-    lassign $saved pick::divider_total pick::string_total pick::opamp_input
-    dict values $lengths
+    lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg
 } -result {199.00 99.00 0.00 398.33 198.67 250.00 300.20}
 test lengths-impossible {an offset with no divider fails} -body {
-    pick::lengths 2.0 -0.5
+    pick::lengths 2.0 -0.5 1.2
 } -returnCodes error -match glob -result {*no divider*}
+
+# res_high_po ends from the kit's model
+test ends-half {W = 0.5 um: 0.247 um of length bias and one head of 345.8 Ohm over weff + 0.1558} -body {
+    set weff [expr {0.5 - 0.001 - 0.0672 * 0.19}]
+    near [pick::ends 0.5] [expr {0.247 + 345.8312 / ($weff + 0.1558) * $weff / 325.0}] 1e-12
+} -result 1
+test ends-wide {a wider resistor has no narrow-width term} -body {
+    near [pick::ends 2.0] [expr {0.247 + 345.8312 / (1.999 + 0.1558) * 1.999 / 325.0}] 1e-12
+} -result 1
+test ends-bad {a zero width fails} -body {
+    pick::ends 0
+} -returnCodes error -match glob -result {*bad width*}
+
+# corners and their model cards
+test corners-limits {the sign-off's five corners with their passives} -body {
+    pick::corners [file join $here .. signoff rawtick.limits.toml]
+} -result {{tt tt typ typ 3.3 1.8} {slow ss high high 3.0 1.62} {fast ff low low 3.6 1.98} {sf sf typ typ 3.0 1.62} {fs fs typ typ 3.6 1.98}}
+test header-slow {slow loads ss transistors with high res and cap} -body {
+    set text [pick::header ss high high]
+    list [regexp {parameters_fet_ss\.spice} $text] [regexp {parameters_res_high\.spice} $text] \
+        [regexp {res_high__cap_high__lin\.spice} $text] [regexp {res_nom|typical} $text]
+} -result {1 1 1 0}
+test header-mixed {res and cap apart fail} -body {
+    pick::header tt high typ
+} -returnCodes error -match glob -result {*move together*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

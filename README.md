@@ -30,10 +30,11 @@ as the PMOS threshold rises. The sensor in `rawtick_core` produces VPS, which
 follows the PMOS threshold. M1 is a diode-connected PMOS in weak inversion from
 VTHRM, and M2 and M3 below it keep their node above one threshold. The ctat
 block gives VTHRM a negative temperature coefficient from a pnp's VEB, and the
-op-amp forms VCTRL = (1 + G) VPS − G VR with G = 1.2. The chain's two free
-parameters, its thermal gain and offset, are set by resistor lengths that
-`make pick` chooses from block simulations (`scripts/pick_resistors.tcl`,
-written to the generated `spice/rawtick_trim.spice`).
+op-amp forms VCTRL = (1 + G) VPS − G VR with G = RFB / RIN. The chain's three
+free parameters, its thermal gain, offset and corner gain 1 + G, are set by
+resistor lengths that `make pick` chooses from block simulations at every
+sign-off corner (`scripts/pick_resistors.tcl`, written to the generated
+`spice/rawtick_trim.spice`).
 
 At wake, EN raises ANALOG_EN at once. The regulator brings VREG up in about
 0.7 us, and the op-amp's start timer holds VCTRL at VREG, with the ring
@@ -126,7 +127,7 @@ with the open items of `signoff/pending`.
 | `make` | Netlists the xschem leaves, builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
 | `make sim` | Runs the chip bench at tt and prints its figures |
 | `make test` | Runs the known-answer tests of the pick and of the clock measurements (what CI runs before sign-off) |
-| `make pick` | Runs the block simulations over temperature, writes `runs/pick.csv` and picks the resistor lengths |
+| `make pick` | Runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
 | `make sensor` | Runs the sensor transfer at sf and −40 °C and writes `runs/sensor_sf_-40.csv` |
 | `signoff run signoff/rawtick.toml` | The whole sign-off |
 
