@@ -229,6 +229,11 @@ temperature against 10 %, the error at tt 27 C against 3 %, and the tt drift
 every bar. Among points within 0.01 of the lowest score, the one with the
 smallest worst error wins.
 
+A point is left out when any row's VTHRM passes 2.7 V, which the ctat buffer
+cannot reach on AVDD 3.0 V, or when VPS comes within 0.1 V of VREG, above the
+op-amp's input range. Without these limits the first sweep over the corners
+chose VTHRM = 2.86 V at -40 C.
+
 The chain's lengths are effective lengths. Each res_high_po adds
 0.247 um to its drawn length in the kit's model, and its head of
 345.8 Ohm over weff + 0.1558 adds a body-equivalent length, so at
@@ -288,3 +293,49 @@ temperature. The transient of these runs is 0.8 us longer than the bench's, so
 that a stale trim that leaves the ring near 15 MHz still gives its 30 cycles.
 A ring table from the candidate runs (``--ring``) has no bench term, since it
 belongs to the ring that the freq bench ran.
+
+First pick over the corners
+---------------------------
+
+``make pick`` on the schematic with M1 at W = 42 um in 14 fingers chose a
+thermal gain of 1.210, an offset of 1.361 V and G = 1.26 (corner gain 2.26),
+with a score of 1.38. The bench terms were +0.18 % (slow) to +0.38 % (fast),
+measured on the trim before this pick, which ran the freq bench at 19.96 MHz
+at tt. Predicted errors in per cent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - +1.18
+     - -2.98
+     - +0.66
+   * - slow
+     - -8.34
+     - -13.71
+     - -12.38
+   * - fast
+     - +11.11
+     - +7.64
+     - +13.64
+   * - sf
+     - -13.36
+     - -10.03
+     - +1.08
+   * - fs
+     - +11.84
+     - +0.96
+     - -1.81
+
+No choice meets the 10 % bar. The sensor gives the same VPS at slow, tt and
+fast to within 1 mV, so no corner gain separates them, while the ring needs
+VCTRL 60 mV apart between slow and fast at 125 C. sf at -40 C needs
+-40 mV, below what the op-amp can give. Since the corner term sets the score,
+the tt terms may take up to 1.38 times their bars, and the pick leaves the tt
+drift at a predicted 4.2 %. With this trim ``signoff sim signoff/rawtick.toml
+freq --corner tt`` (schematic) gives 25.26, 24.38 and 25.26 MHz at -40, 27
+and 125 C.

@@ -33,6 +33,11 @@ namespace eval pick {
 
     # scores closer than this are a tie (0.01 is 0.03 % of frequency on a 3 % bar)
     variable tie 0.01
+
+    # The ctat buffer on AVDD 3.0 V reaches about 2.7 V, and the op-amp's inputs must
+    # sit at least 0.1 V under VREG; a point that breaks either anywhere is left out.
+    variable vthrm_ceiling 2.7
+    variable vps_headroom 0.1
 }
 
 # res_high_po as the kit's model draws it (models_resistors.spice, parameters_res_nom.spice):
@@ -286,10 +291,16 @@ proc pick::error_pct {row vctrl} {
     return [expr {-[dict get $row sensitivity] * $delta + $bench}]
 }
 
+# Errors of every row, or nothing for a point outside the sensor table or the chain's headroom
 proc pick::errors {rows thermal offset gain} {
+    variable vreg
+    variable vthrm_ceiling
+    variable vps_headroom
     set result {}
     foreach row $rows {
-        if {[catch {predict $row $thermal $offset $gain} vctrl]} { return {} }
+        if {[catch {chain $row $thermal $offset $gain} voltages]} { return {} }
+        lassign $voltages vthrm vps vctrl
+        if {$vthrm > $vthrm_ceiling || $vps > $vreg - $vps_headroom} { return {} }
         lappend result [error_pct $row $vctrl]
     }
     return $result
@@ -375,8 +386,8 @@ proc pick::steps {first last step range} {
 }
 
 # Coarse grid over the three ranges, then two finer grids, each two steps of the one
-# before either side of its choice at a fifth of the step: an offset step alone moves
-# VCTRL by about 3 mV times (1 + G), over 2 % of frequency. Returns {thermal offset gain score}.
+# before either side of its choice at a fifth of the step. One coarse offset step moves
+# VCTRL by several millivolts, a few per cent of frequency. Returns {thermal offset gain score}.
 proc pick::sweep {rows} {
     variable thermal_range
     variable offset_range
@@ -402,7 +413,7 @@ proc pick::sweep {rows} {
             set sizes $finer
         }
         set points [grid $rows {*}$axes]
-        if {$points eq {}} { error "sweep: no point of the grid stays inside the sensor table" }
+        if {$points eq {}} { error "sweep: no point of the grid stays inside the sensor table and the chain's headroom" }
         set best [choose $points]
     }
     return [lrange $best 0 3]

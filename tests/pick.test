@@ -7,6 +7,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts pick.tcl]
 set pick::tap_length 0.0
 set pick::end_length 0.0
+set pick::vthrm_ceiling 10.0
+set pick::vps_headroom -10.0
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -118,6 +120,17 @@ test sweep-unequal {unequal worst points give one answer in either row order} -b
     set backward [pick::sweep [pick::read_table [file join $here cases pick_unequal_reversed.csv]]]
     list [expr {$forward eq $backward}] [expr {[lindex $forward 3] > 0.05}]
 } -result {1 1}
+test sweep-ceiling {no row's VTHRM passes the buffer's ceiling} -body {
+    set pick::vthrm_ceiling 2.55
+    set rows [pick::read_table [file join $here cases pick_known.csv]]
+    lassign [pick::sweep $rows] thermal offset gain worst
+    set highest [tcl::mathfunc::max {*}[lmap row $rows { lindex [pick::chain $row $thermal $offset $gain] 0 }]]
+    list [expr {$highest <= 2.55}] [expr {$worst > 0.005}]
+} -cleanup { set pick::vthrm_ceiling 10.0 } -result {1 1}
+test sweep-headroom {a VPS too close to VREG everywhere leaves no point} -body {
+    set pick::vps_headroom 1.0
+    pick::sweep [pick::read_table [file join $here cases pick_known.csv]]
+} -cleanup { set pick::vps_headroom -10.0 } -returnCodes error -match glob -result {*headroom*}
 test error-sign {a VCTRL above the target gives a negative frequency error} -body {
     set row [dict create vctrl25 0.3 sensitivity 0.7]
     near [pick::error_pct $row 0.31] -7.0 1e-9
