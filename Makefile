@@ -42,7 +42,8 @@ sim: all
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 
 # resistor picking: block simulations over temperature, then the sweep
-pick: netlists
+pick: netlists layout
+	signoff extract signoff/rawtick_core.toml rawtick_core
 	tclsh scripts/pick_table.tcl
 	tclsh scripts/pick_resistors.tcl
 

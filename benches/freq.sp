@@ -30,10 +30,6 @@ cnext clk_next 0 5f
 set num_threads=1
 save clk dvdd xanalog.xctat.vct xanalog.vreg xanalog.vthrm xanalog.vr xanalog.vps xanalog.vctrl vavdd#branch vdvdd#branch
 
-op
-let threshold_p = abs(@m.xanalog.xcore.xmsp1.msky130_fd_pr__pfet_01v8[vth])
-set threshold_p = $&threshold_p
-
 * VBN and the op-amp take about 2 us to settle once the ring runs; 2.4 us more holds 31 cycles down to 13 MHz
 tran 0.15n 4.4u
 let threshold = v(dvdd)[0] / 2
@@ -49,7 +45,6 @@ if first > 0 and last > first
   meas tran run_vr avg v(xanalog.vr) from=$&first to=$&last
   meas tran run_vps avg v(xanalog.vps) from=$&first to=$&last
   meas tran run_vctrl avg v(xanalog.vctrl) from=$&first to=$&last
-  let overdrive = run_vreg - run_vctrl - $threshold_p
   echo "freq_mhz = $&freq_mhz"
   echo "run_vreg_v = $&run_vreg"
   echo "run_vct_v = $&run_vct"
@@ -57,7 +52,6 @@ if first > 0 and last > first
   echo "run_vr_v = $&run_vr"
   echo "run_vps_v = $&run_vps"
   echo "run_vctrl_v = $&run_vctrl"
-  echo "run_overdrive_v = $&overdrive"
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * Rawtick pick: ring frequency against VCTRL over temperature
 * models of the corner, as the sign-off loads them
 @HEADER@
-.include @ROOT@/build/xschem/rawtick_core.spice
+.include @ROOT@/build/extracted/rawtick_core.spice
 .include @ROOT@/build/xschem/rawtick_shifter.spice
 .temp @TEMP@
 

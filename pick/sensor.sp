@@ -1,7 +1,7 @@
 * Rawtick pick: sensor transfer VPS against VTHRM over temperature
 * models of the corner, as the sign-off loads them
 @HEADER@
-.include @ROOT@/build/xschem/rawtick_core.spice
+.include @ROOT@/build/extracted/rawtick_core.spice
 .temp @TEMP@
 
 vreg vreg 0 @VREG@

@@ -12,14 +12,14 @@ namespace eval pick {
     # A candidate ring on a raised rail sets this before the decks are written.
     variable vreg 1.5015
 
-    # fixed part of the chain, effective lengths in um
+    # fixed part of the chain, effective lengths in um at W = 2 um (the input drawn)
     variable tap_length 2.0
-    variable divider_total 341.0
-    variable string_total 639.0
-    variable opamp_input 278.0
+    variable divider_total 1402.0
+    variable string_total 2627.0
+    variable opamp_input 1146.0
 
-    # every chain resistor is res_high_po at this width
-    variable resistor_width 0.5
+    # every chain resistor is res_high_po at this width, wide enough for ratios of about 0.05 %
+    variable resistor_width 2.0
 
     # sweep grid: buffer thermal gain, offset in V, op-amp gain G = RFB / RIN
     variable thermal_range {0.5 3.5 0.05}
@@ -30,6 +30,10 @@ namespace eval pick {
     variable corner_bar 10.0
     variable typical_bar 3.0
     variable drift_bar 3.0
+
+    # The tt rows come first: a point whose tt 27 C error or drift uses more than this
+    # share of its bar ranks behind every point that keeps them, whatever its corners.
+    variable typical_margin 0.8
 
     # scores closer than this are a tie (0.01 is 0.03 % of frequency on a 3 % bar)
     variable tie 0.01
@@ -310,6 +314,7 @@ proc pick::errors {rows thermal offset gain} {
 # corner and temperature, |e| at tt 27 C, and the tt drift, the largest |e(T) - e(27 C)|
 # over the tt rows. Errors are in % of 25 MHz; 1.0 sits on a bar.
 proc pick::score {rows errors} {
+    variable typical_margin
     variable corner_bar
     variable typical_bar
     variable drift_bar
@@ -325,7 +330,9 @@ proc pick::score {rows errors} {
     set drifts [lmap value $typical { expr {$value - $reference} }]
     set drift [expr {abs([lindex [worst $drifts] 1])}]
     set spread [expr {abs([lindex [worst $errors] 1])}]
-    return [expr {max($spread / $corner_bar, abs($reference) / $typical_bar, $drift / $drift_bar)}]
+    set typical_term [expr {max(abs($reference) / $typical_bar, $drift / $drift_bar)}]
+    if {$typical_term > $typical_margin} { return [expr {10.0 + $typical_term}] }
+    return [expr {max($spread / $corner_bar, $typical_term)}]
 }
 
 # Points are {thermal offset gain score spread}, spread being the largest |e| over every

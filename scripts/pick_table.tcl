@@ -18,7 +18,7 @@ if {![string is double -strict $pick::vreg]} { puts stderr "bad VREG $pick::vreg
 set folder [file join $root runs pick]
 file delete -force $folder
 pick::run_folder $folder scripts/pick_table.tcl
-set limit 3
+set limit [expr {[info exists ::env(PICK_JOBS)] ? $::env(PICK_JOBS) : 3}]
 set corners [pick::corners [file join $root signoff rawtick.limits.toml]]
 
 # Expected VCTRL for 25 MHz, only to place the ring runs. The skewed corners move the
@@ -54,7 +54,7 @@ proc lines {outputs} {
 }
 
 # The freq bench itself at a corner and 27 C, the whole analog on the trim in place. A
-# stale trim can leave the ring near 15 MHz, so the transient runs 0.8 us longer than
+# stale trim can leave the ring near 13 MHz, so the transient runs 0.8 us longer than
 # the bench's for its 30 cycles to fit.
 proc analog {corner vdd dvdd} {
     global root folder headers
@@ -62,12 +62,13 @@ proc analog {corner vdd dvdd} {
     set lines [split [read $handle] \n]
     close $handle
     set body [string map [list \$ROOT $root] [join [lrange $lines 1 end] \n]]
-    if {![regsub -line {^tran 0.15n 3.6u$} $body {tran 0.15n 4.4u} body]} {
+    if {![regsub -line {^tran 0.15n 4.4u$} $body {tran 0.15n 5.2u} body]} {
         error "benches/freq.sp: no transient to lengthen"
     }
-    set leaves [lmap leaf {rawtick_regulator rawtick_ctat rawtick_opamp rawtick_core rawtick_shifter rawtick_gate} {
+    set leaves [lmap leaf {rawtick_regulator rawtick_ctat rawtick_opamp rawtick_shifter rawtick_gate} {
         format ".include %s" [file join $root build xschem $leaf.spice]
     }]
+    lappend leaves ".include [file join $root build extracted rawtick_core.spice]"
     set text [join [list [lindex $lines 0] [dict get $headers $corner] ".temp 27" ".param vdd=$vdd" \
         ".param dvdd=$dvdd" {*}$leaves [pick::kit_cells $body] $body] \n]
     set path [file join $folder analog_${corner}_27.sp]

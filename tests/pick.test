@@ -54,12 +54,17 @@ test worst-garbled {a word among the values fails} -body { pick::worst {1.0 x} }
 proc points {args} { lmap point $args { dict create corner [lindex $point 0] temp [lindex $point 1] } }
 set bars [list $pick::corner_bar $pick::typical_bar $pick::drift_bar]
 lassign {10.0 3.0 3.0} pick::corner_bar pick::typical_bar pick::drift_bar
-test score-drift {the tt drift from 27 C decides} -body {
-    near [pick::score [points {tt -40} {tt 27} {tt 125}] {2.0 -1.0 0.5}] 1.0 1e-9
+test score-drift {a tt drift past its margin ranks behind the rest} -body {
+    near [pick::score [points {tt -40} {tt 27} {tt 125}] {2.0 -1.0 0.5}] 11.0 1e-9
 } -result 1
 test score-typical {the tt 27 C error decides} -body {
     near [pick::score [points {tt -40} {tt 27} {tt 125}] {2.0 2.4 2.0}] 0.8 1e-9
 } -result 1
+test score-typical-first {tt kept within its margin beats better corners} -body {
+    set kept [pick::score [points {tt -40} {tt 27} {fs -40}] {1.0 0.0 25.0}]
+    set missed [pick::score [points {tt -40} {tt 27} {fs -40}] {2.7 0.0 5.0}]
+    list [near $kept 2.5 1e-9] [expr {$kept < $missed}]
+} -result {1 1}
 test score-corner {the worst corner decides} -body {
     near [pick::score [points {tt -40} {tt 27} {slow -40} {fast 125}] {0.3 0.0 -7.0 5.0}] 0.7 1e-9
 } -result 1
@@ -67,11 +72,11 @@ test score-corner-drift {a corner far from tt 27 C is no drift} -body {
     near [pick::score [points {tt -40} {tt 27} {sf 125}] {0.3 0.0 6.0}] 0.6 1e-9
 } -result 1
 test score-sign {a drift below the 27 C point counts by its size} -body {
-    near [pick::score [points {tt -40} {tt 27} {tt 125}] {-4.5 0.0 1.0}] 1.5 1e-9
+    near [pick::score [points {tt -40} {tt 27} {tt 125}] {-4.5 0.0 1.0}] 11.5 1e-9
 } -result 1
 test score-order {the tt 27 C row is found wherever it stands} -body {
-    list [near [pick::score [points {slow 27} {tt 27} {tt -40}] {1.0 -1.0 2.0}] 1.0 1e-9] \
-        [near [pick::score [points {tt -40} {slow 27} {tt 27}] {2.0 1.0 -1.0}] 1.0 1e-9]
+    list [near [pick::score [points {slow 27} {tt 27} {tt -40}] {1.0 -1.0 1.0}] 0.6666666667 1e-9] \
+        [near [pick::score [points {tt -40} {slow 27} {tt 27}] {1.0 1.0 -1.0}] 0.6666666667 1e-9]
 } -result {1 1}
 test score-no-reference {a table without tt 27 C fails, even with 27 C at another corner} -body {
     pick::score [points {tt -40} {slow 27}] {1.0 2.0}
@@ -227,10 +232,13 @@ test lengths-rail {the divider follows VREG} -body {
 } -cleanup { lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg } -result {200.00 100.00}
 test predict-tap {current through the tap raises VTHRM and so VCTRL} -body {
     set row [dict create veb 0.7 vthrm {1.5 3.5} vps {0.5 2.5}]
+    set totals [list $pick::string_total $pick::opamp_input]
+    lassign {639.0 278.0} pick::string_total pick::opamp_input
     set plain [pick::predict $row 2.0 1.0 1.2]
     set pick::tap_length 100.0
     set loaded [pick::predict $row 2.0 1.0 1.2]
     set pick::tap_length 0.0
+    lassign $totals pick::string_total pick::opamp_input
     # VR = 2.4, Rtap 100 of 639: VTHRM = 2.4 + 100 (2.4 / 539 + (2.4 - VPS) / 278) solved with VPS = VTHRM - 1
     set vthrm [expr {(2.4 + 100 * (2.4 / 539.0 + 3.4 / 278.0)) / (1 + 100 / 278.0)}]
     list [near $plain [expr {2.2 * 1.4 - 1.2 * 2.4}] 1e-9] [near $loaded [expr {2.2 * ($vthrm - 1) - 1.2 * 2.4}] 1e-6]

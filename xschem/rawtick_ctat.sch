@@ -11,12 +11,12 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=ENA}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=ENA_B}
 C {opin.sym} -300 200 0 0 {name=p6 lab=VTHRM}
 C {opin.sym} -300 240 0 0 {name=p7 lab=VR}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT W=0.5 L=\{l_ctat_top\} mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT W=2 L=\{l_ctat_top\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREG}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VCT}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {picked length: weight of VEB in VCT} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RB W=0.5 L=\{l_ctat_bottom\} mult=1 model=res_high_po spiceprefix=X}
+T {picked length, W 2 um: ratio sigma near 0.06 % for mismatch} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RB W=2 L=\{l_ctat_bottom\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 0 {name=l4 lab=VCT}
 C {lab_pin.sym} 560 30 0 0 {name=l5 lab=emitter}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=VSS}
@@ -230,17 +230,17 @@ C {lab_pin.sym} 540 1800 0 0 {name=l141 lab=hold}
 C {lab_pin.sym} 580 1830 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 580 1800 0 1 {name=l143 lab=VSS}
 T {holds VTHRM while the boost pulls the first stage down, so CC cannot drive it negative} 690 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 1800 0 0 {name=RTAP W=0.5 L=\{l_buffer_tap\} mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1120 1800 0 0 {name=RTAP W=2 L=\{l_buffer_tap\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1120 1770 0 0 {name=l144 lab=VTHRM}
 C {lab_pin.sym} 1120 1830 0 0 {name=l145 lab=VR}
 C {lab_pin.sym} 1100 1800 0 0 {name=l146 lab=VSS}
 T {picked length: VR tap} 1250 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1800 0 0 {name=RFB W=0.5 L=\{l_buffer_feedback\} mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1680 1800 0 0 {name=RFB W=2 L=\{l_buffer_feedback\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1680 1770 0 0 {name=l147 lab=VR}
 C {lab_pin.sym} 1680 1830 0 0 {name=l148 lab=FB}
 C {lab_pin.sym} 1660 1800 0 0 {name=l149 lab=VSS}
-T {picked length: with RGND sets the gain} 1810 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RGND W=0.5 L=\{l_buffer_ground\} mult=1 model=res_high_po spiceprefix=X}
+T {picked length, W 2 um like the rest of the string: ratio sigma near 0.05 %} 1810 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RGND W=2 L=\{l_buffer_ground\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l150 lab=FB}
 C {lab_pin.sym} 0 2030 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} -20 2000 0 0 {name=l152 lab=VSS}

@@ -78,12 +78,12 @@ C {lab_pin.sym} 540 600 0 0 {name=l40 lab=zero}
 C {lab_pin.sym} 580 570 0 1 {name=l41 lab=OUT}
 C {lab_pin.sym} 580 600 0 1 {name=l42 lab=OUT}
 T {about 3 pF in accumulation, well at OUT} 690 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 600 0 0 {name=RIN W=0.5 L=\{l_opamp_input\} mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1120 600 0 0 {name=RIN W=2 L=\{l_opamp_input\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 0 {name=l43 lab=VR}
 C {lab_pin.sym} 1120 630 0 0 {name=l44 lab=inverting}
 C {lab_pin.sym} 1100 600 0 0 {name=l45 lab=VSS}
-T {picked length, G = R_fb / R_in} 1250 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RFB W=0.5 L=\{l_opamp_feedback\} mult=1 model=res_high_po spiceprefix=X}
+T {picked length, W 2 um: G = R_fb / R_in with a ratio sigma near 0.05 %} 1250 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RFB W=2 L=\{l_opamp_feedback\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l46 lab=inverting}
 C {lab_pin.sym} 0 830 0 0 {name=l47 lab=FB}
 C {lab_pin.sym} -20 800 0 0 {name=l48 lab=VSS}

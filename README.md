@@ -45,6 +45,15 @@ and the analog is switched off only after CLK_RAW is low, by a latch in the
 shifter. The start timer is emptied whenever the analog is off, so every wake
 waits the full time.
 
+No block is self-biased, so none needs a start-up circuit. The regulator,
+the ctat buffer and the op-amp each take their bias current from a
+res_high_po resistor to their own rail, switched by the enable, and the
+ring's starving devices and bias leg take theirs from VCTRL. The ring's own
+start after release, from a held VCTRL to the first full-swing edge, is the
+row core_start of `signoff/rawtick_core.toml` (benches/core_start.sp on the
+extracted core, every corner), and every wake of the chip bench starts it
+again inside the whole macro.
+
 ## Results
 
 Every figure below comes from the schematic (xschem leaves with junction
