@@ -487,6 +487,20 @@ temperature against 10 %, the error at tt 27 C against 3 %, and the tt drift
 every bar. Among points within 0.01 of the lowest score, the one with the
 smallest worst error wins.
 
+Once no point met the 10 % bar, that score let the tt terms grow with the
+corner term, and the first pick over the corners left the tt drift at a
+predicted 4.2 %. The tt rows are met by the first circuit, so they now come
+first: a point whose tt 27 C error or drift uses more than 0.8 of its bar
+ranks behind every point that keeps both, and among those the worst corner
+decides.
+
+The pick's ring and sensor decks include the extracted core
+(``signoff extract`` writes ``build/extracted/rawtick_core.spice``, and
+``make pick`` runs it after ``make layout``), because the drawn ring runs
+about 19 % slower than its schematic at the same VCTRL. The ring deck's
+window runs to 4 us, so a stale trim that leaves the freq bench near 11 MHz
+still gives the ring run at the bench's VCTRL its ten cycles.
+
 A point is left out when any row's VTHRM passes 2.7 V, which the ctat buffer
 cannot reach on AVDD 3.0 V, or when VPS comes within 0.1 V of VREG, above the
 op-amp's input range. Without these limits the first sweep over the corners
@@ -498,8 +512,9 @@ The chain's lengths are effective lengths. Each res_high_po adds
 W = 0.5 um every resistor gains 1.053 um. ``pick::ends`` computes this from
 ``pick::resistor_width``, and ``make pick`` checks it against a run of two
 resistors of 20 um and 200 um at 30 C (``runs/pick/resistor_tt_30.log``),
-which gives 1.0529 um, equal to the model's figure. The schematics still carry
-W = 0.5 um, so a wider chain changes them together with that variable.
+which gives 1.0529 um, equal to the model's figure. The chain now runs at
+W = 2 um in the schematics and in ``pick::resistor_width`` (ends 1.2342 um,
+from the run and the model alike), for the mismatch budget below.
 
 Bench term in place of the typed offset
 ---------------------------------------
@@ -597,3 +612,65 @@ the tt terms may take up to 1.38 times their bars, and the pick leaves the tt
 drift at a predicted 4.2 %. With this trim ``signoff sim signoff/rawtick.toml
 freq --corner tt`` (schematic) gives 25.26, 24.38 and 25.26 MHz at -40, 27
 and 125 C.
+
+Sensor length and the ss, ff corners
+------------------------------------
+
+The sensor cannot tell ss or ff from tt. Plain ngspice runs of the pick's
+sensor deck (``pick/sensor.sp`` with the sign-off's header, schematic core,
+M1's length changed at 400 um^2 or more) give VPS at VTHRM = 2.2 V, in mV
+against tt at the same temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1
+     - ss, -40 / 27 / 125 C
+     - ff, -40 / 27 / 125 C
+     - sf, -40 / 27 / 125 C
+     - fs, -40 / 27 / 125 C
+   * - L 10 um, W 42 um
+     - -3.8 / -1.2 / +0.9
+     - +4.4 / +1.6 / +0.1
+     - -7.7 / -14.5 / -19.6
+     - +12.2 / +17.1 / +20.9
+   * - L 2 um, W 200 um
+     - -4.4 / -3.2 / -2.5
+     - +4.7 / +3.7 / +3.3
+     - -17.5 / -23.7 / -27.5
+     - +20.2 / +25.0 / +28.2
+   * - L 1 um, W 400 um
+     - -6.2 / -5.5 / -4.6
+     - +6.4 / +5.9 / +5.4
+     - -25.1 / -29.6 / -31.9
+     - +26.9 / +30.6 / +32.6
+
+The kit's ss and ff corners hardly move a long PMOS, while the ring, whose
+0.35 um switches share the delay with the triode starving devices, needs
+about 30 mV less or more VCTRL there (ring runs of ``make rings``). A shorter
+M1 raises the sf and fs gain but not the ss and ff one, so M1 stays at
+L = 10 um, and the corner gain is left to the pick.
+
+Frequency over the corners, three attempts
+------------------------------------------
+
+frequency_corners asks for 22.5 to 27.5 MHz at every corner, temperature and
+supply. Three attempts were made and recorded.
+
+1. Standard-Vt ring of W 3 um starving devices, pick over the corners with
+   the corner gain free (schematic core, ``make pick``). Best predicted worst
+   error +13.6 % (fast, 125 C), with the tt drift at 4.2 % because the corner
+   term set the score (previous section).
+2. Starving devices at W 6 um (and the bias leg and diode at W 12 um). The
+   ring alone then reaches 25 MHz at sf and -40 C at VCTRL = 0.145 V instead of
+   21 MHz at 0 V (plain ngspice runs of the ``make rings`` deck with the width
+   changed, schematic). But at tt and 27 C the extracted ring needs 0.246 V,
+   and VPS = VCTRL + G VSG(M1) with VSG(M1) near 0.93 V stays under the
+   op-amp's 1.4 V input limit only for G up to 1. ``make pick`` on the
+   extracted core found no point that keeps the tt rows: the best put the tt
+   drift at 11 % and fs at -40 C at +32 %.
+3. Back to W 3 um on the extracted core: the pick meets the tt rows on paper
+   (tt errors -2.2 to +1.9 %, worst corner +17.6 % at fs and -40 C), but at
+   tt and -40 C it needs VCTRL = -28 mV, under the op-amp's floor of about
+   20 mV, so the drawn ring cannot reach it. The kept ring sits between, at
+   W 4.5 um (next section).

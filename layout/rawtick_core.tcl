@@ -1,7 +1,7 @@
 # Rawtick core layout, drawn by coordinates in Magic and written to build/layout
 
 # device sizes
-set starve_w 3.0
+set starve_w 3.75
 set starve_pl 14.0
 set starve_nl 14.0
 set starve_nf 1
@@ -16,9 +16,9 @@ set inv_ntype nfet
 set kick_w 0.42
 set kick_l 0.15
 set kick_type pfet
-set sensor_w 3.0
+set sensor_w 3.75
 set sensor_l 10.0
-set sensor_nf 14
+set sensor_nf 12
 set m2_w 0.42
 set m2_l 19.9
 set m3_w 0.42

@@ -21,9 +21,9 @@ craw clk_raw 0 20f
 set num_threads=1
 foreach control @VCTRL@
   alter vctrl dc = $control
-  tran 0.2n 3.2u
-  meas tran high max v(ring) from=2.4u to=3.2u
-  meas tran low min v(ring) from=2.4u to=3.2u
+  tran 0.2n 4u
+  meas tran high max v(ring) from=2.4u to=4u
+  meas tran low min v(ring) from=2.4u to=4u
   let middle = (high + low) / 2
   meas tran first when v(ring)=middle rise=1 from=2.4u
   meas tran last when v(ring)=middle rise=11 from=2.4u

@@ -32,7 +32,8 @@ namespace eval pick {
     variable drift_bar 3.0
 
     # The tt rows come first: a point whose tt 27 C error or drift uses more than this
-    # share of its bar ranks behind every point that keeps them, whatever its corners.
+    # share of its bar ranks behind every point that keeps them, whatever its corners,
+    # and where none keeps both, the 27 C error is kept before the drift.
     variable typical_margin 0.8
 
     # scores closer than this are a tie (0.01 is 0.03 % of frequency on a 3 % bar)
@@ -331,7 +332,10 @@ proc pick::score {rows errors} {
     set drift [expr {abs([lindex [worst $drifts] 1])}]
     set spread [expr {abs([lindex [worst $errors] 1])}]
     set typical_term [expr {max(abs($reference) / $typical_bar, $drift / $drift_bar)}]
-    if {$typical_term > $typical_margin} { return [expr {10.0 + $typical_term}] }
+    if {$typical_term > $typical_margin} {
+        set missed [expr {abs($reference) / $typical_bar > $typical_margin ? 10.0 : 0.0}]
+        return [expr {10.0 + $missed + $drift / $drift_bar}]
+    }
     return [expr {max($spread / $corner_bar, $typical_term)}]
 }
 
