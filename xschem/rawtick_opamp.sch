@@ -87,7 +87,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RFB W=2 L=\{l_opamp_feedback\} 
 C {lab_pin.sym} 0 770 0 0 {name=l46 lab=inverting}
 C {lab_pin.sym} 0 830 0 0 {name=l47 lab=FB}
 C {lab_pin.sym} -20 800 0 0 {name=l48 lab=VSS}
-T {picked length, G = R_fb / R_in} 130 780 0 0 0.2 0.2 {}
+T {picked length, W 2 um like R_in} 130 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 800 0 0 {name=CF W=10 L=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l49 lab=FB}
 C {lab_pin.sym} 540 800 0 0 {name=l50 lab=inverting}
