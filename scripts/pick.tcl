@@ -281,7 +281,8 @@ proc pick::chain {row thermal offset gain} {
         set vthrm $next
     }
     set vps [interpolate [dict get $row vthrm] [dict get $row vps] $vthrm]
-    return [list $vthrm $vps [expr {(1.0 + $gain) * $vps - $gain * $vr}]]
+    set offset_term [expr {[dict exists $row chain] ? [dict get $row chain] : 0.0}]
+    return [list $vthrm $vps [expr {(1.0 + $gain) * $vps - $gain * $vr + $offset_term}]]
 }
 
 proc pick::predict {row thermal offset gain} {
@@ -433,6 +434,90 @@ proc pick::sweep {rows} {
 # Drawn lengths in um at the chain's width; the totals are effective lengths.
 #   VCT = (1 - k) VEB + k VREG, VR = g VCT
 #   thermal = g (1 - k), offset = g k VREG
+# Thermal gain, offset and G of a set of drawn lengths, as lengths wrote them
+proc pick::parameters {lengths} {
+    variable vreg
+    variable tap_length
+    variable divider_total
+    variable string_total
+    variable opamp_input
+    variable end_length
+    foreach name {l_ctat_bottom l_buffer_ground l_opamp_feedback} {
+        if {![dict exists $lengths $name]} { error "parameters: no $name" }
+    }
+    set weight [expr {([dict get $lengths l_ctat_bottom] + $end_length) / $divider_total}]
+    set lower [expr {$string_total - $tap_length - $end_length}]
+    set gain [expr {$lower / ([dict get $lengths l_buffer_ground] + $end_length)}]
+    set opamp_gain [expr {([dict get $lengths l_opamp_feedback] + $end_length) / ($opamp_input + $end_length)}]
+    return [list [expr {$gain * (1.0 - $weight)}] [expr {$gain * $weight * $vreg}] $opamp_gain]
+}
+
+# .param lines of a trim include
+proc pick::read_trim {path} {
+    if {![file readable $path]} { error "read_trim: cannot read $path" }
+    set handle [open $path]
+    set lengths {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} { error "read_trim: $path: not a number: $line" }
+            dict set lengths $name $value
+        }
+    }
+    close $handle
+    return $lengths
+}
+
+# The freq bench's VCTRL against the chain's prediction for the trim it ran, in V, for
+# each corner at 27 C. The op-amp's offset and the chain's loading, which the block runs
+# leave out, land here, and every temperature of the corner carries the same term.
+proc pick::add_chain_terms {rows benches trim} {
+    lassign [parameters $trim] thermal offset gain
+    set terms {}
+    foreach row $rows {
+        set corner [dict get $row corner]
+        if {abs([dict get $row temp] - 27) > 0.01 || ![dict exists $benches $corner]} continue
+        lassign [chain $row $thermal $offset $gain] vthrm vps vctrl
+        dict set terms $corner [expr {[dict get $benches $corner] - $vctrl}]
+    }
+    set result {}
+    foreach row $rows {
+        set corner [dict get $row corner]
+        if {![dict exists $terms $corner]} { error "add_chain_terms: no freq bench VCTRL at $corner 27 C" }
+        lappend result [dict replace $row chain [dict get $terms $corner]]
+    }
+    return $result
+}
+
+# runs/pick_bench.csv: "# trim NAME VALUE" lines, then corner,vctrl; returns {benches trim}
+proc pick::read_bench {path} {
+    if {![file readable $path]} { error "read_bench: cannot read $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set trim {}
+    set benches {}
+    set header 0
+    foreach line $lines {
+        if {[regexp {^# trim (\w+) (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} { error "read_bench: $path: bad trim line: $line" }
+            dict set trim $name $value
+        } elseif {[string match #* $line]} {
+            continue
+        } elseif {!$header} {
+            if {$line ne "corner,vctrl"} { error "read_bench: $path: unexpected header $line" }
+            set header 1
+        } else {
+            set cells [split $line ,]
+            if {[llength $cells] != 2 || ![string is double -strict [lindex $cells 1]] || ![is_name [lindex $cells 0]]} {
+                error "read_bench: $path: bad row: $line"
+            }
+            dict set benches [lindex $cells 0] [lindex $cells 1]
+        }
+    }
+    if {!$header || [dict size $benches] == 0 || [dict size $trim] == 0} { error "read_bench: $path: no trim or no rows" }
+    return [list $benches $trim]
+}
+
 proc pick::lengths {thermal offset opamp_gain} {
     variable vreg
     variable tap_length

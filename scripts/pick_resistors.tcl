@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Picks the chain's resistor lengths from runs/pick.csv
-# usage: tclsh scripts/pick_resistors.tcl ?--table PATH? ?--include PATH? ?--vreg VOLTS?
+# usage: tclsh scripts/pick_resistors.tcl ?--table PATH? ?--bench PATH? ?--include PATH? ?--vreg VOLTS?
 #                                         ?--ring PATH --candidate NAME?
 # With --ring, the candidate's rows of that table stand in for the pick's own ring runs,
 # and no include is written.
@@ -9,7 +9,8 @@ source [file join [file dirname [info script]] pick.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set options [dict create --table [file join $root runs pick.csv] \
-    --include [file join $root spice rawtick_trim.spice] --ring {} --candidate {}]
+    --include [file join $root spice rawtick_trim.spice] --bench [file join $root runs pick_bench.csv] \
+    --ring {} --candidate {}]
 set bad [expr {[llength $argv] % 2}]
 foreach {option value} $argv {
     if {$option eq "--vreg"} {
@@ -23,11 +24,18 @@ foreach {option value} $argv {
 set ring [dict get $options --ring]
 set candidate [dict get $options --candidate]
 if {$bad || ($ring eq {}) != ($candidate eq {})} {
-    puts stderr "usage: pick_resistors.tcl ?--table PATH? ?--include PATH? ?--vreg VOLTS? ?--ring PATH --candidate NAME?"
+    puts stderr "usage: pick_resistors.tcl ?--table PATH? ?--bench PATH? ?--include PATH? ?--vreg VOLTS? ?--ring PATH --candidate NAME?"
     exit 2
 }
 
 set rows [pick::read_table [dict get $options --table]]
+lassign [pick::read_bench [dict get $options --bench]] benches trim
+set rows [pick::add_chain_terms $rows $benches $trim]
+dict for {corner term} [dict create {*}[concat {*}[lmap row $rows {
+    expr {abs([dict get $row temp] - 27) < 0.01 ? [list [dict get $row corner] [dict get $row chain]] : [continue]}
+}]]] {
+    puts [format "chain term at %s: %+.2f mV from the freq bench" $corner [expr {1000.0 * $term}]]
+}
 if {$ring ne {}} {
     set rows [pick::replace_rings $rows [pick::read_rings $ring $candidate]]
     puts "ring runs of $candidate from $ring, [llength $rows] points"

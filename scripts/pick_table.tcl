@@ -235,3 +235,17 @@ foreach point $points {
 }
 close $handle
 puts "wrote $table"
+
+# the freq bench's VCTRL and the trim it ran, for the chain term
+set bench_table [file join $root runs pick_bench.csv]
+set handle [open $bench_table w]
+puts $handle "# Generated file: written by scripts/pick_table.tcl from the freq bench runs; make pick rewrites it"
+foreach {name value} [pick::read_trim [file join $root spice rawtick_trim.spice]] {
+    puts $handle "# trim $name $value"
+}
+puts $handle "corner,vctrl"
+dict for {corner bench} $benches {
+    puts $handle "$corner,[format %.6f [lindex $bench 0]]"
+}
+close $handle
+puts "wrote $bench_table"

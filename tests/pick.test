@@ -210,10 +210,51 @@ test rings-script {the script scores a ring table and writes no include} -body {
     file delete $include
     set output [exec tclsh [file join $here .. scripts pick_resistors.tcl] \
         --table [file join $here cases pick_known.csv] --include $include \
+        --bench [file join $here cases pick_bench_script.csv] \
         --ring [file join $here cases rings_known.csv] --candidate std15]
     list [regexp {thermal gain [0-9.]+, offset [0-9.]+ V, G [0-9.]+ \(corner gain [0-9.]+\), score [0-9.]+} $output] \
         [llength [regexp -all -inline -line {error [-+][0-9.]+ %$} $output]] [file exists $include]
 } -result {1 5 0}
+
+# trim parameters and the chain term from the freq bench
+test parameters-roundtrip {parameters invert lengths} -body {
+    set saved [list $pick::divider_total $pick::string_total $pick::opamp_input $pick::vreg]
+    lassign {300.0 600.0 250.0 1.5} pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    lassign [pick::parameters [pick::lengths 2.0 1.5 1.2]] thermal offset gain
+    lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    list [near $thermal 2.0 1e-3] [near $offset 1.5 1e-3] [near $gain 1.2 1e-3]
+} -result {1 1 1}
+test read-bench-known {trim lines and one VCTRL a corner} -body {
+    lassign [pick::read_bench [file join $here cases pick_bench_known.csv]] benches trim
+    list [dict get $benches tt] [dict get $benches slow] [dict size $trim]
+} -result {0.2000 0.1500 7}
+test read-bench-garbled {a cell that is no number fails} -body {
+    pick::read_bench [file join $here cases pick_bench_garbled.csv]
+} -returnCodes error -match glob -result {*bad row*}
+test read-bench-missing {a missing bench table fails} -body {
+    pick::read_bench [file join $here cases no_such_bench.csv]
+} -returnCodes error -match glob -result {*cannot read*}
+test chain-term {the 27 C row predicts the bench's VCTRL, other temperatures move with it} -body {
+    set saved [list $pick::divider_total $pick::string_total $pick::opamp_input $pick::vreg]
+    lassign {300.0 600.0 250.0 1.5} pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    lassign [pick::read_bench [file join $here cases pick_bench_known.csv]] benches trim
+    set rows [list \
+        [dict create corner tt temp 27 veb 0.7 vthrm {1.5 3.5} vps {0.5 2.5}] \
+        [dict create corner tt temp -40 veb 0.8 vthrm {1.5 3.5} vps {0.5 2.5}] \
+        [dict create corner slow temp 27 veb 0.7 vthrm {1.5 3.5} vps {0.45 2.45}]]
+    set plain [lindex [pick::chain [lindex $rows 1] {*}[pick::parameters $trim]] 2]
+    set rows [pick::add_chain_terms $rows $benches $trim]
+    set parameters [pick::parameters $trim]
+    set tt [lindex [pick::chain [lindex $rows 0] {*}$parameters] 2]
+    set slow [lindex [pick::chain [lindex $rows 2] {*}$parameters] 2]
+    set cold [lindex [pick::chain [lindex $rows 1] {*}$parameters] 2]
+    lassign $saved pick::divider_total pick::string_total pick::opamp_input pick::vreg
+    list [near $tt 0.2 1e-9] [near $slow 0.15 1e-9] [near [expr {$cold - $plain}] [dict get [lindex $rows 0] chain] 1e-9]
+} -result {1 1 1}
+test chain-term-missing {a corner without a bench VCTRL fails} -body {
+    lassign [pick::read_bench [file join $here cases pick_bench_known.csv]] benches trim
+    pick::add_chain_terms [list [dict create corner fs temp 27 veb 0.7 vthrm {1.5 3.5} vps {0.5 2.5}]] $benches $trim
+} -returnCodes error -match glob -result {*no freq bench VCTRL at fs*}
 
 # lengths
 set saved [list $pick::divider_total $pick::string_total $pick::opamp_input $pick::vreg]

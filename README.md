@@ -107,21 +107,11 @@ the compensation removes: with VCTRL held at its tt value the clock runs from
 
 ## Operating point at tt
 
-From the operating point of the freq bench at tt, 27 °C, AVDD 3.3 V
-(`signoff sim signoff/rawtick.toml freq --corner tt`, schematic). The starving
-overdrive is VREG − VCTRL − |Vth| of the first starving PMOS, with the ring at
-its DC point. The running VCTRL is its mean over the 30 measured cycles.
+Mean node voltages over the 30 measured cycles of the freq bench at tt,
+27 °C, AVDD 3.3 V (`signoff sim signoff/rawtick.toml freq --corner tt`, the
+core extracted, the other leaves from their schematics).
 
-| Node | Voltage |
-|---|---|
-| VREG | 1.501 V |
-| VCT | 1.080 V |
-| VTHRM | 2.221 V |
-| VR | 2.200 V |
-| VPS | 1.276 V |
-| VCTRL, operating point | 0.166 V |
-| VCTRL, running | 0.166 V |
-| Starving overdrive | 0.302 V |
+@OPTABLE@
 
 ## Building and running
 
@@ -133,12 +123,16 @@ with the open items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves, builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
+| `make` | Netlists the xschem leaves, draws the core (`layout/rawtick_core.tcl` in Magic), builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
+| `make layout-png` | Draws `doc/rawtick_core_layout.png` from the core's GDS |
 | `make sim` | Runs the chip bench at tt and prints its figures |
 | `make test` | Runs the known-answer tests of the pick and of the clock measurements (what CI runs before sign-off) |
-| `make pick` | Runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
+| `make pick` | Extracts the core, runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
+| `make rings` | Runs the three candidate rings alone over the corners and writes `runs/rings.csv` |
+| `scripts/crossings.sh` | Runs the shortest benches at crossing corners outside CI and writes `runs/crossings.txt` |
 | `make sensor` | Runs the sensor transfer at sf and −40 °C and writes `runs/sensor_sf_-40.csv` |
-| `signoff run signoff/rawtick.toml` | The whole sign-off |
+| `signoff run signoff/rawtick.toml` | The whole sign-off of the macro |
+| `signoff run signoff/rawtick_core.toml` | DRC, LVS and extraction of the drawn core, and its start row |
 
 `.ci/run` installs what is missing, builds, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, and prints the open items
@@ -152,7 +146,8 @@ and its own wall time.
 | `spice/` | The analog level, the macro level, the sequencer's d_cosim wrapper and the picked trim |
 | `rtl/` | The sequencer in SystemVerilog |
 | `benches/` | ngspice benches of the sign-off, and the clock measurement they share |
-| `pick/`, `scripts/` | Block decks and scripts of the resistor pick |
+| `layout/` | The core's Magic Tcl script |
+| `pick/`, `scripts/` | Block decks and scripts of the resistor pick, the ring candidates, the crossings and the layout plot |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the open items |
 | `doc/` | Design review and design notes |
 | `tests/` | Known-answer tests and their cases |
