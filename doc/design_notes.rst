@@ -306,8 +306,9 @@ VCTRL is held at VREG, MBP carries no current and VBN sits near 0.27 V, so the
 NMOS starving devices are off and the ring's nodes drift up once VCTRL falls.
 VBN reaches 0.63 V only 0.8 us after release at ss and -40 C (plain ngspice
 run of the sign-off's slow deck with VBN saved, extracted), because MBP's
-current charges the gates of all eight NMOS starving fingers. The row stays
-pending until the bias leg or the limit changes.
+current charges the gates of all eight NMOS starving fingers. The row's
+limit is now 2 us, the share of the 10 us wake_time that the worst wake
+(7.0 us, chip bench at slow) leaves, and the start is met at every corner.
 
 Ring candidates
 ---------------
@@ -672,5 +673,105 @@ supply. Three attempts were made and recorded.
 3. Back to W 3 um on the extracted core: the pick meets the tt rows on paper
    (tt errors -2.2 to +1.9 %, worst corner +17.6 % at fs and -40 C), but at
    tt and -40 C it needs VCTRL = -28 mV, under the op-amp's floor of about
-   20 mV, so the drawn ring cannot reach it. The kept ring sits between, at
-   W 4.5 um (next section).
+   20 mV, so the drawn ring cannot reach it.
+
+Between the two, W = 4.5 um left no point that keeps the tt rows either (the
+same headroom limit), and W = 3.75 um is kept. Its pick (``make pick`` on
+the extracted core, with the chain terms of the next section) chose a thermal
+gain of 1.380, an offset of 1.299 V and G = 1.26, and predicts +1.9 % at tt
+and 27 C, a tt bow to +5.9 % at -40 and 125 C (drift about 4 %), and a worst
+corner of +18.1 % at fast and 125 C. The freq bench with that trim gives
+25.48 MHz at tt and 27 C (extracted core). The sign-off's figures are in the
+README.
+
+Chain term from the freq bench
+------------------------------
+
+The first pick on the extracted core predicted +1.5 % at tt and 27 C, and the
+freq bench ran at 26.07 MHz (+4.3 %). ``make pick`` now also records the
+freq bench's mean VCTRL at each corner and the trim it ran
+(``runs/pick_bench.csv``), and the sweep adds the difference between that
+VCTRL and the chain's prediction for that trim to every prediction at that
+corner. With the trim in place near its final value the term is -0.6 to
+-1.7 mV over the corners, and the next bench run landed on the prediction (25.48 MHz against
+25.47 MHz).
+
+Regulator margin with the real loads
+------------------------------------
+
+Once regulator_loop loaded VREG with the real ctat, op-amp, core and
+shifter, its phase margin at fs fell to 43.8 degrees, with the ring at its
+balanced point as load and the crossover at 4.95 MHz (signoff sim
+regulator_loop at fs). The Miller capacitor went from 35 to 45 um square
+(about 4 pF), and the margin is 76 to 102 degrees over the five corners.
+
+
+Mismatch budget
+---------------
+
+The first circuit gave a clock sigma of 2.1 to 2.4 % over 16 seeds at tt.
+Its chain resistors were res_high_po at W = 0.5 um, whose ratios reach VCTRL
+through the op-amp's gain and the buffer. They are now W = 2 um with four
+times the length, so each resistance stays and each ratio's sigma falls by
+four. A 16-seed run of the freq bench at tt and 27 C with only that change
+(schematic core, plain ``signoff sim freq --samples 16 --at temp=27``) gave a
+clock sigma of 2.2 % and VCTRL at 3.4 mV sigma (from 5.3 mV). A fit of the
+clock on VREG - VCTRL over those seeds leaves 0.98 % to the ring itself.
+
+The table gives each share at the starving devices' VSG = VREG - VCTRL for
+the present design (W 3.75 um starving devices, G = 1.26, VPS about 1.35 V,
+VR about 2.28 V). The kit's mismatch coefficients are those of the installed
+models (``models_global.spice``): res_high_po body 2.06 %·um over sqrt(WL),
+threshold 3.356 mV·um for nfet_01v8, 5.856 mV·um for pfet_01v8,
+10.89 mV·um for pfet_01v8_lvt and 8.2 mV·um for nfet_g5v0d10v5. A term
+reaches VSG through the chain's levers: (1 + G) = 2.26 for the op-amp's input
+and VPS, and (1 + G) s - G = 0.46 for VR (s = 0.76, the sensor's slope).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Sigma at VSG
+     - How it was obtained
+   * - Op-amp ratio RFB/RIN, W 2 um, 2900 and 2300 um^2
+     - 0.68 mV
+     - by hand: ratio 0.058 % times G (VR - VPS)
+   * - Buffer ratio RFB/RGND, W 2 um
+     - 0.33 mV
+     - by hand: ratio 0.057 %, 0.73 mV at VR, times 0.46
+   * - ctat divider RT/RB, W 2 um
+     - 0.16 mV
+     - by hand: ratio 0.080 %, 0.34 mV at VR, times 0.46
+   * - Op-amp input pair, 400 um^2 each
+     - 0.54 mV
+     - by hand: 0.24 mV times 2.26
+   * - Op-amp lvt loads, 640 um^2 each
+     - about 0.4 mV
+     - by hand, with their gm taken as 0.3 of the pair's (estimate)
+   * - M1, 450 um^2
+     - 0.62 mV
+     - by hand: 0.28 mV times 2.26
+   * - M2 and M3, 8.4 and 1.7 um^2
+     - 2.9 mV
+     - run: VPS - VTHRM has 1.29 mV sigma over the 16 seeds above, less
+       M1's share, times 2.26
+   * - ctat buffer pair, 900 um^2 each
+     - 0.40 mV
+     - by hand: 0.39 mV times g = 2.25, times 0.46
+   * - Regulator, VREG at 3.97 mV sigma
+     - about 2.3 mV
+     - run for VREG's sigma; by hand for the part of it that VCTRL does not
+       follow (g k times 0.46, about 0.4)
+   * - Sum at VSG
+     - 3.9 mV
+     - root sum of squares, 1.7 % of frequency at 0.45 %/mV
+   * - Ring itself (starving devices and switches)
+     - 0.98 %
+     - run: residual of the fit above
+
+The sum gives about 2.0 %, close to the runs. The resistor terms are now
+small. What is left comes from the sensor's narrow M2 and M3 and from the
+regulator's offset, which the chain follows at a gain of only about 0.4
+instead of 1. Widening M3 (W 0.84 um, L 8 um keeps its W/L) and M2, and a
+chain whose VR follows VREG at unity, are the next steps. Neither is built,
+so frequency_sigma stays open.
