@@ -10,9 +10,11 @@ of *Study and Implementation of a PVT Insensitive CMOS Oscillator* (MSc
 dissertation, University of Porto, 2014), section 4.2, with the complete
 oscillator of its chapter 5.
 
-The design is a first cut. It oscillates and is centred at the typical
+The core (ring, bias leg and sensor) is drawn in Magic, and every frequency
+row runs on its extracted netlist. The clock is centred at the typical
 corner, and every row of the specification runs at every corner. What is not
-met yet is listed in `signoff/pending`.
+met yet is listed in `signoff/pending`, among it the frequency over the
+process corners.
 
 ## How it works
 
