@@ -38,6 +38,13 @@ resistor lengths that `make pick` chooses from block simulations at every
 sign-off corner (`scripts/pick_resistors.tcl`, written to the generated
 `spice/rawtick_trim.spice`).
 
+The ring's rail stays at 1.5 V with standard-Vt switches. The three
+candidate rings were run alone at every corner (`make rings`, schematic,
+tables in `doc/design_notes.rst`): lvt switches on 1.5 V and standard
+switches on a 1.8 V rail both jump between two oscillation modes across
+25 MHz (lvt at every point, the 1.8 V rail at every 125 °C point), while
+the standard ring on 1.5 V stays in one mode everywhere.
+
 At wake, EN raises ANALOG_EN at once. The regulator brings VREG up in about
 0.7 us, and the op-amp's start timer holds VCTRL at VREG, with the ring
 silent, for about 2 us more while VTHRM and VPS come up. The ring then starts slow and
