@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l57 lab=VCTRL}
 C {lab_pin.sym} -20 1000 0 0 {name=l58 lab=pass}
 C {lab_pin.sym} 20 1030 0 1 {name=l59 lab=OUT}
 C {lab_pin.sym} 20 1000 0 1 {name=l60 lab=VSS}
-T {twice MSR: VCTRL leaves VREG in about 0.3 us at release (at half of MSR it took 2 us and held READY back)} 130 980 0 0 0.2 0.2 {}
+T {twice MSR: VCTRL leaves VREG in about 0.3 us at release, well inside the wake budget} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1000 0 0 {name=MSR W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 970 0 1 {name=l61 lab=pass}
 C {lab_pin.sym} 540 1000 0 0 {name=l62 lab=pass}

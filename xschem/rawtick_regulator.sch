@@ -134,7 +134,7 @@ T {W 60 um: weak inversion at 50 uA for gm} 1810 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CC W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l80 lab=compensation}
 C {lab_pin.sym} 0 1030 0 0 {name=l81 lab=VREG}
-T {4 pF: Miller, keeps 45 degrees with the ring at its balanced point as load, where 2.5 pF gave 44 at fs} 130 980 0 0 0.2 0.2 {}
+T {4 pF: Miller, keeps the margin over 45 degrees with the running ring as load at every corner} 130 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1000 0 0 {name=MS3 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 970 0 1 {name=l82 lab=AVDD}
 C {lab_pin.sym} 540 1000 0 0 {name=l83 lab=ENA}
