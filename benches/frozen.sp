@@ -20,7 +20,7 @@ cload clk 0 50f
 cnext clk_next 0 5f
 
 * VCTRL hold at the running tt value of the frequency bench (run_vctrl_v)
-.param vctrl_frozen = 0.1658
+.param vctrl_frozen = 0.1713
 vhold hold 0 {vctrl_frozen}
 rhold hold xanalog.vctrl 1
 

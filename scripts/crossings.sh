@@ -58,6 +58,16 @@ params = {dvdd = 1.98}
 EOF
 } > "$config"
 
+# One bench at one corner: its figures and its rows. A missed row is a finding, so only
+# a run that prints no figures stops the script.
+run() {
+  local bench=$1 corner=$2 output
+  shift 2
+  output=$(signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j "$jobs" "$@" || true)
+  grep "^$bench $corner" <<< "$output" || { echo "no figures from $bench at $corner" >&2; exit 1; }
+  grep "^row" <<< "$output" || true
+}
+
 # corner, its temperature and AVDD, for the freq bench's point
 corners="ss_cold_high_supply:-40:3.6 ff_hot_low_supply:125:3.0 ss_passives_low:-40:3.0 ff_passives_high:125:3.6 fs_hot:125:3.6"
 report=runs/crossings.txt
@@ -66,14 +76,13 @@ report=runs/crossings.txt
   for entry in $corners; do
     IFS=: read -r corner temp vdd <<< "$entry"
     for bench in regulator_loop ctat_loop opamp_loop; do
-      signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j "$jobs" | grep "^$bench $corner:"
+      run "$bench" "$corner"
     done
-    signoff sim "$config" freq --corner "$corner" --samples 0 -j "$jobs" --at "temp=$temp" --at "vdd=$vdd" \
-      | grep "^freq $corner"
+    run freq "$corner" --at "temp=$temp" --at "vdd=$vdd"
   done
 
   # duty where the ring nodes sit furthest from 50 %
   for corner in sf fs_hot; do
-    signoff sim "$config" chip --corner "$corner" --samples 0 -j "$jobs" | grep "^chip $corner"
+    run chip "$corner"
   done
 } | tee "$report"
