@@ -775,3 +775,56 @@ regulator's offset, which the chain follows at a gain of only about 0.4
 instead of 1. Widening M3 (W 0.84 um, L 8 um keeps its W/L) and M2, and a
 chain whose VR follows VREG at unity, are the next steps. Neither is built,
 so frequency_sigma stays open.
+
+Crossing runs
+-------------
+
+``scripts/crossings.sh`` runs each block's shortest bench once, outside CI,
+at corners that cross the sign-off's five: ss at -40 C on AVDD 3.6 V, ff at
+125 C on AVDD 3.0 V, ss with R and C low, ff with R and C high, and fs at
+125 C. It writes ``runs/crossings.txt`` (extracted core, the other leaves
+from their schematics, the trim of the last pick).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Regulator PM
+     - ctat PM
+     - Op-amp PM
+     - CLK
+   * - ss, -40 C, 3.6 V, R and C high
+     - 100.3 deg
+     - 66.7 deg
+     - 87.6 deg
+     - 23.99 MHz
+   * - ff, 125 C, 3.0 V, R and C low
+     - 88.3 deg
+     - 65.5 deg
+     - 60.3 deg
+     - 29.58 MHz
+   * - ss, -40 C, 3.0 V, R and C low
+     - 91.3 deg
+     - 58.3 deg
+     - 90.9 deg
+     - 23.98 MHz
+   * - ff, 125 C, 3.6 V, R and C high
+     - 93.2 deg
+     - 72.2 deg
+     - 59.2 deg
+     - 29.52 MHz
+   * - fs, 125 C, 3.6 V
+     - 93.7 deg
+     - 68.1 deg
+     - 58.5 deg
+     - 26.17 MHz
+
+Every loop keeps its margin. The clock follows the process corner, not the
+passives or the supply: ff runs at 29.5 to 29.6 MHz whichever R and C it
+gets, as the fast corner does in the sign-off, and that miss is
+frequency_corners'. The chip bench gives the duty where the ring nodes sit
+furthest from 50 % (design review H5). At sf and 125 C (a sign-off corner)
+the duty error is 0.84 %, and at fs and 125 C it is 6.63 %, over the 5 % of
+duty_cycle, with a wake of 7.0 us and a gated error of 6.4 %. That case is
+listed in ``signoff/pending`` (duty_crossing_fs_hot) until the shifter is
+squared for it.

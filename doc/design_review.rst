@@ -120,8 +120,9 @@ Findings
      - minor
      - freq starts from the operating point with one ring node kicked and
        measures 30 cycles, and the power bench steps at most 1 ns.
-     - CI wall time printed by .ci/run: 1072 s on 8 cores for a clean
-       clone, sign-off included.
+     - CI wall time printed by .ci/run: 1723 s on 8 cores for a clean
+       clone, sign-off of the extracted core included, close to the
+       30 minute limit.
    * - S1
      - At a disable ANALOG_EN falls while CLK_RAW is high and the clamp's
        latch is shut. If the ring stops first, CLK_RAW never falls, the
@@ -161,19 +162,22 @@ Findings
      - Three rings were run alone over the corners (std15, lvt15, std18).
        lvt15 and std18 jump between two modes across 25 MHz (lvt15
        everywhere, std18 at every 125 C point), so standard-Vt switches
-       on 1.5 V are kept. Their starving devices go from W 3 to W 6 um,
-       which halves the triode resistance that limits the cold ring. The
-       pick now sweeps the corner gain with the thermal gain and offset.
-     - Ring candidates and the W 6 um run in the design notes
-       (``make rings``); frequency_corners.
+       on 1.5 V are kept. The pick now sweeps the corner gain with the
+       thermal gain and offset over every corner, on the extracted core.
+       Wider starving devices were tried (W 6 and 4.5 um) and W 3.75 um is
+       kept. The miss remains: 20.8 to 29.6 MHz (CI, extracted core), with
+       three attempts recorded.
+     - Ring candidates and the three attempts in the design notes;
+       frequency_corners (open).
    * - C2
      - 16 seeds at tt give a clock sigma of 2.1 to 2.4 %, with VCTRL at
        5.3 mV sigma, because res_high_po ratios of W 0.5 um reach VCTRL
        through VPS - VR.
      - serious
-     - The chain's ratio resistors are drawn four times wider and longer,
-       and the starving devices doubled in area. The budget table in the
-       design notes gives each block's share.
+     - The chain's ratio resistors are drawn four times wider and longer.
+       Sigma is now 1.66 % (CI, extracted core), and every sample holds.
+       The budget table in the design notes gives each block's share; the
+       sensor's M2 and M3 and the regulator's offset are what is left.
      - frequency_mismatch; frequency_sigma (stretch); mismatch budget in
        the design notes.
    * - H1
@@ -187,9 +191,11 @@ Findings
      - A larger corner gain takes VCTRL at sf and -40 C further under the
        op-amp's floor of about 20 mV.
      - serious
-     - The W 6 um starving devices need about 0.145 V for 25 MHz there
-       (ring alone), so the floor is left 0.12 V below.
-     - frequency_corners at sf, -40 C; the W 6 um ring run in the design
+     - Not fixed. W 6 um starving devices need about 0.145 V there (ring
+       alone), but then VPS has no headroom for the corner gain at tt, and
+       the kept W 3.75 um ring on the extracted core needs -23 mV, so sf at
+       -40 C runs at 20.8 MHz with VCTRL on the floor.
+     - frequency_corners at sf, -40 C (open); the attempts in the design
        notes.
    * - H3
      - The budget had no resistor terms, and the first circuit met every
@@ -208,8 +214,9 @@ Findings
      - With an overlap window the ring nodes sit near 51 % at sf and 49 %
        at fs at 125 C, against a duty error already at 3.5 to 4.0 %.
      - minor
-     - Duty is read at sf and fs at 125 C in the crossing runs.
-     - duty_cycle; crossing runs in the design notes.
+     - Duty is read at sf and fs at 125 C in the crossing runs: 0.84 % at
+       sf, 6.63 % at fs, which misses and is listed.
+     - duty_cycle; crossing runs in the design notes; signoff/pending.
 
 The raised rail was reviewed before any of it was built, by a reviewer
 given only the requirements and the plan. Its findings R18-1 to R18-8 were

@@ -65,41 +65,48 @@ again inside the whole macro.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction
-areas and estimated wire loads, sequencer in d_cosim or as kit cells), in
-`signoff sim signoff/rawtick.toml BENCH --corner CORNER` runs of each bench
-at each of the five corners (tt, slow, fast, sf, fs). No layout is drawn yet,
-so nothing is from an extracted netlist. The sign-off in CI runs the same
-benches again.
+Every figure below comes from the sign-off in CI (`signoff run
+signoff/rawtick.toml` in `.ci/run` on a clean clone), which simulates the
+core from its extracted layout (Magic, capacitance only) and the other
+leaves from their schematics, with the sequencer in d_cosim or as kit cells.
+Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| frequency_typical | 24.25 to 25.75 MHz | 25.55 MHz | tt, 27 °C | freq | met |
-| drift | ≤ 3 % | 2.55 % | tt, 125 °C | drift | met |
-| frequency_corners | 22.5 to 27.5 MHz | 19.37 to 29.76 MHz | sf −40 °C, fast 125 °C | freq | missed at fast, sf, fs |
-| frequency_mismatch | 22.5 to 27.5 MHz | 24.28 to 27.55 MHz | tt 125 °C, sample 12 of 16 | freq | missed, 1 of 48 |
-| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 19.37 to 29.76 MHz | as above | freq | met at tt only |
-| wake_time | ≤ 10 us | 7.01 us | slow | chip | met |
-| wake_edges | ≤ 10 % | 19.87 % | fast | chip | missed at fast, fs |
-| duty_cycle | ≤ 5 % | 3.96 % | fast | chip | met |
-| vreg_peak | ≤ 1.95 V | 1.517 V | fast | chip | met |
-| reset_clk_low | ≤ 0.1 V | 0.04 uV | sf | chip | met |
-| reset_analog_off | ≤ 0.1 V | 0.30 mV | slow | chip | met |
-| active_current | ≤ 200 uA | 66.9 uA | tt | power | met |
+| frequency_typical | 24.25 to 25.75 MHz | 25.48 MHz | tt, 27 °C | freq | met |
+| drift | ≤ 3 % | 3.81 % | tt | drift | missed |
+| frequency_corners | 22.5 to 27.5 MHz | 20.78 to 29.60 MHz | sf −40 °C, fast 125 °C | freq | missed at fast, fs −40 °C, sf −40 °C |
+| frequency_mismatch | 22.5 to 27.5 MHz | 24.97 to 27.49 MHz | tt −40 °C, sample 12 of 16 | freq | met |
+| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 20.78 to 29.60 MHz | as above | freq | met at tt only |
+| frequency_sigma (stretch) | ≤ 1 % | 1.66 % | tt, 27 °C, 16 seeds | freq | missed |
+| wake_time | ≤ 10 us | 7.13 us | slow | chip | met |
+| wake_edges | ≤ 10 % | 19.51 % | fast | chip | missed at fast, fs |
+| duty_cycle | ≤ 5 % | 3.42 % | fast | chip | met |
+| vreg_peak | ≤ 1.95 V | 1.518 V | fast | chip | met |
+| reset_clk_low | ≤ 0.1 V | 0.095 uV | fs | chip | met |
+| reset_analog_off | ≤ 0.1 V | 0.42 mV | sf | chip | met |
+| active_current | ≤ 200 uA | 69.4 uA | tt | power | met |
 | off_current | ≤ 2 uA | 0.076 uA | fast, 125 °C | power | met |
-| regulator_phase_margin | ≥ 45° | 73.9° | fast | regulator_loop | met |
-| ctat_buffer_phase_margin | ≥ 45° | 57.1° | fs | ctat_loop | met |
-| opamp_phase_margin | ≥ 45° | 62.4° | fast | opamp_loop | met |
-| frozen_hold | ≤ 2 mV | 0.04 mV | tt | frozen | met |
-| frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.33 to 54.07 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
+| regulator_phase_margin | ≥ 45° | 66.7° | sf | regulator_loop | met |
+| ctat_buffer_phase_margin | ≥ 45° | 61.9° | fs | ctat_loop | met |
+| opamp_phase_margin | ≥ 45° | 60.4° | fast | opamp_loop | met |
+| frozen_hold | ≤ 2 mV | 0.05 mV | tt | frozen | met |
+| frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.85 to 54.27 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
+| core_start (rawtick_core) | ≤ 2 us | 1.22 us | slow | core_start | met |
 | period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
 | model_agreement | ≤ 1.5 % | not built | | | pending |
 | sequencer rows, flow rows | | not built | | | pending |
 
-The wake takes 5.6 to 7.0 us over the corners. At tt the ring needs VCTRL =
-28 mV at −40 °C and 0.35 V at 125 °C. The frozen bench shows the spread that
-the compensation removes: with VCTRL held at its tt value the clock runs from
-11.6 MHz (−40 °C) to 46.8 MHz (125 °C) at tt.
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
+and LVS, and `signoff run signoff/rawtick_core.toml` ends in SIGNOFF PASS
+(3213 um², 314 fF of extracted wiring). Both planted faults are
+caught: the op-amp's Miller capacitor at a tenth of its width fails
+opamp_phase_margin, and M1's well joined to the ring's fails LVS. The wake
+takes 5.8 to 7.1 us over the corners. With VCTRL held at its tt value the
+clock would run from 6.85 to 54.27 MHz over the corners (frozen
+bench), which is the spread the compensation removes.
+
+![Core layout](doc/rawtick_core_layout.png)
 
 ## Ports
 
@@ -117,10 +124,17 @@ the compensation removes: with VCTRL held at its tt value the clock runs from
 ## Operating point at tt
 
 Mean node voltages over the 30 measured cycles of the freq bench at tt,
-27 °C, AVDD 3.3 V (`signoff sim signoff/rawtick.toml freq --corner tt`, the
-core extracted, the other leaves from their schematics).
+27 °C, AVDD 3.3 V, from the CI sign-off's tt run (the core extracted, the
+other leaves from their schematics).
 
-@OPTABLE@
+| Node | Voltage |
+|---|---|
+| VREG | 1.501 V |
+| VCT | 1.016 V |
+| VTHRM | 2.288 V |
+| VR | 2.282 V |
+| VPS | 1.349 V |
+| VCTRL | 0.171 V |
 
 ## Building and running
 
