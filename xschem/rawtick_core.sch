@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1a lab=VREG}
 C {lab_pin.sym} -20 0 0 0 {name=l1b lab=VCTRL}
 C {lab_pin.sym} 20 30 0 1 {name=l1c lab=ps1}
 C {lab_pin.sym} 20 0 0 1 {name=l1d lab=VREG}
-T {W 3.75 L 14: 52 um^2 for mismatch; narrower puts the extracted ring's cold VCTRL under the op-amp's floor, wider leaves VPS no headroom under VREG} 130 -20 0 0 0.2 0.2 {}
+T {W 3.75 L 14: 52 um^2 for mismatch; narrower puts the extracted ring's VCTRL at tt and -40 C under the op-amp's floor, wider leaves VPS no headroom under VREG} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MIP1 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l2a lab=ps1}
 C {lab_pin.sym} -20 200 0 0 {name=l2b lab=n5}

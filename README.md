@@ -77,7 +77,7 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | drift | ≤ 3 % | 3.81 % | tt | drift | missed |
 | frequency_corners | 22.5 to 27.5 MHz | 20.78 to 29.60 MHz | sf −40 °C, fast 125 °C | freq | missed at fast, fs −40 °C, sf −40 °C |
 | frequency_mismatch | 22.5 to 27.5 MHz | 24.97 to 27.49 MHz | tt −40 °C, sample 12 of 16 | freq | met |
-| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 20.78 to 29.60 MHz | as above | freq | met at tt only |
+| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 20.78 to 29.60 MHz | as above | freq | missed at slow, fast, sf −40 °C, fs −40 °C |
 | frequency_sigma (stretch) | ≤ 1 % | 1.66 % | tt, 27 °C, 16 seeds | freq | missed |
 | wake_time | ≤ 10 us | 7.13 us | slow | chip | met |
 | wake_edges | ≤ 10 % | 19.51 % | fast | chip | missed at fast, fs |
