@@ -1,6 +1,6 @@
 * Rawtick core start: the ring alone, released from a held VCTRL with RUN rising
 .param release = 0.2u
-.param vctrl_run = 0.166
+.param vctrl_run = 0.171
 .csparam release = {release}
 
 * rails and release

@@ -28,8 +28,8 @@ Xcore vreg vthrm vps vctrl vss ring run rawtick_core
 Xshifter vreg dvdd vss ring run dvdd enl enl_b clk_raw rawtick_shifter
 Cclk_raw clk_raw vss 20f
 
-* ENB low releases VCTRL, so the ring sits at its balanced point and draws about its running
-* current; ENB high empties the start timer and parks the ring, as at wake
+* ENB low releases VCTRL, so the ring sits at its balanced point with current through every
+* stage; ENB high empties the start timer and parks the ring, as at wake
 Venb enb vss 0
 
 .control

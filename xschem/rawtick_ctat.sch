@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT W=2 L=\{l_ctat_top\} mult=1 mo
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREG}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VCT}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {picked length, W 2 um: ratio sigma near 0.06 % for mismatch} 130 -20 0 0 0.2 0.2 {}
+T {picked length, W 2 um: ratio sigma near 0.08 % for mismatch} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RB W=2 L=\{l_ctat_bottom\} mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 0 {name=l4 lab=VCT}
 C {lab_pin.sym} 560 30 0 0 {name=l5 lab=emitter}
