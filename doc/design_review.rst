@@ -25,9 +25,9 @@ Findings
      - VTHRM near 2.0 V at 27 C leaves M1 and M3 below threshold, so VPS
        stops tracking the PMOS threshold and sf, fs stay about 26 % off.
      - serious
-     - VTHRM is 2.22 V at 27 C and 2.35 V at -40 C at tt (freq bench
-       operating point). At sf and -40 C the sensor still tracks there
-       (see below).
+     - VTHRM is 2.29 V at 27 C at tt (freq bench in CI) and 2.45 V at
+       -40 C (the pick's prediction). At sf and -40 C the sensor still
+       tracks there (see below).
      - Sensor transfer at sf and -40 C, run once outside CI and recorded
        below; frequency_corners.
    * - R2
@@ -231,10 +231,11 @@ so none of R18-1 to R18-8 applies to the built design.
 Sensor transfer at sf and -40 C
 -------------------------------
 
-``make sensor`` runs the sensor of rawtick_core alone at sf and -40 C, with
-VREG at 1.5015 V and VTHRM swept from 1.8 to 2.9 V, and records
-``runs/sensor_sf_-40.csv``. The slope dVPS/dVTHRM is about 0.52 below
-VTHRM = 2.0 V, where M1 and M3 are weak, and rises to 0.72 at 2.35 V and
-0.79 at 2.5 V. At the -40 C operating point of tt (VTHRM = 2.35 V) VPS is
-1.268 V at sf against 1.282 V from the same deck at tt, so the sensor follows
-the slower PMOS there. The tt run gives a slope of 0.76 at 2.35 V.
+``make sensor`` runs the sensor of rawtick_core alone at sf and -40 C, on
+the extracted core, with VREG at 1.5015 V and VTHRM swept from 1.8 to 2.9 V,
+and records ``runs/sensor_sf_-40.csv``. The slope dVPS/dVTHRM is about 0.53
+below VTHRM = 2.0 V, where M1 and M3 are weak, and rises to 0.73 at 2.35 V
+and 0.77 at 2.45 V. At the -40 C operating point of tt (VTHRM = 2.45 V, the
+last pick) VPS is 1.361 V at sf against 1.381 V from the same deck at tt
+(``tclsh scripts/sensor_corner.tcl tt -40``), so the sensor follows the
+slower PMOS there. The tt run gives a slope of 0.81 at 2.45 V.
