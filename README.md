@@ -45,9 +45,10 @@ switches on a 1.8 V rail both jump between two oscillation modes across
 25 MHz (lvt at every point, the 1.8 V rail at every 125 °C point), while
 the standard ring on 1.5 V stays in one mode everywhere.
 
-At wake, EN raises ANALOG_EN at once. The regulator brings VREG up in about
-0.7 us, and the op-amp's start timer holds VCTRL at VREG, with the ring
-silent, for about 2 us more while VTHRM and VPS come up. The ring then starts slow and
+At wake, EN raises ANALOG_EN at once. The regulator brings VREG up, and the
+op-amp's start timer holds VCTRL at VREG, with the ring silent, for about
+2 us more while VTHRM and VPS come up (the timer's RC; the rise of VREG with
+the 4 pF Miller capacitor has not been measured on its own). The ring then starts slow and
 speeds up to its value, and the sequencer counts 64 CLK_RAW cycles before
 READY and GATE_EN rise together. When EN falls, the gate closes in a low phase,
 and the analog is switched off only after CLK_RAW is low, by a latch in the
