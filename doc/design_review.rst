@@ -120,7 +120,7 @@ Findings
      - minor
      - freq starts from the operating point with one ring node kicked and
        measures 30 cycles, and the power bench steps at most 1 ns.
-     - CI wall time printed by .ci/run: 1723 s on 8 cores for a clean
+     - CI wall time printed by .ci/run: 1670 s on 8 cores for a clean
        clone, sign-off of the extracted core included, close to the
        30 minute limit.
    * - S1

@@ -93,7 +93,7 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | opamp_phase_margin | ≥ 45° | 60.4° | fast | opamp_loop | met |
 | frozen_hold | ≤ 2 mV | 0.05 mV | tt | frozen | met |
 | frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.85 to 54.27 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
-| core_start (rawtick_core) | ≤ 2 us | 1.22 us | slow | core_start | met |
+| core_start (rawtick_core) | ≤ 2 us | 1.26 us | slow | core_start | met |
 | period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
 | model_agreement | ≤ 1.5 % | not built | | | pending |
 | sequencer rows, flow rows | | not built | | | pending |
