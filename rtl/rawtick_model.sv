@@ -1,0 +1,175 @@
+// Timed real-number model of the Rawtick analog part, and the macro it makes with the
+// sequencer's RTL. The parameters are figures of block simulations at one corner; the
+// model bench (benches/model/model.tcl) measures them and passes them in.
+
+`timescale 1ns / 1fs
+
+module rawtick_analog_model #(
+    parameter real VREG_V              = 1.5,    // regulated rail, settled
+    parameter real VCTRL_V             = 0.171,  // ring control voltage, settled
+    parameter real VREG_RISE_NS        = 800.0,  // ENL to VREG at 95 %
+    parameter real TIMER_NS            = 2000.0, // VREG at 95 % to the start timer's release
+    parameter real SETTLE_NS           = 300.0,  // time constant of VCTRL after release
+    parameter real FREQUENCY_MHZ       = 25.0,   // CLK_RAW at VCTRL_V
+    parameter real OVERDRIVE_V         = 0.3,    // VCTRL above VCTRL_V at which the ring stops
+    parameter real CLK_DELAY_NS        = 0.5,    // CLK_RAW to CLK through the gate
+    parameter real ACTIVE_CURRENT_UA   = 70.0,   // AVDD plus DVDD while the analog runs
+    parameter real OFF_CURRENT_UA      = 0.05    // AVDD plus DVDD with the analog off
+) (
+    input  logic analog_en,
+    input  logic gate_en,
+    output logic clk_raw,
+    output logic clk,
+    output real  vreg,
+    output real  vctrl,
+    output real  supply_current_ua
+);
+
+    logic enl;
+    logic gate_open;
+    logic clk_gated;
+    real  enl_rise;
+    real  release_time;
+    real  ring_start;
+
+    // Shifter clamp and gate latches, both open only while CLK_RAW is low, so that
+    // neither the power-down nor the gate cuts a CLK_RAW high pulse short
+    always_latch begin
+        if (!clk_raw) enl = analog_en;
+    end
+
+    always_latch begin
+        if (!clk_raw) gate_open = gate_en;
+    end
+
+    assign clk_gated = clk_raw & gate_open;
+    always @(clk_gated) clk <= #(CLK_DELAY_NS) clk_gated;
+
+    assign supply_current_ua = enl ? ACTIVE_CURRENT_UA : OFF_CURRENT_UA;
+
+    // Wake: VREG rises with one time constant; the start timer holds VCTRL at VREG, then
+    // VCTRL falls to its value. The ring starts once VREG - VCTRL exceeds the starving
+    // PMOS threshold, which is OVERDRIVE_V above VCTRL_V in VCTRL.
+    function automatic real vreg_at(real now);
+        if (!enl) return 0.0;
+        return VREG_V * (1.0 - $exp(-(now - enl_rise) * $ln(20.0) / VREG_RISE_NS));
+    endfunction
+
+    function automatic real vctrl_at(real now);
+        if (!enl) return 0.0;
+        if (now < release_time) return vreg_at(now);
+        return VCTRL_V + (VREG_V - VCTRL_V) * $exp(-(now - release_time) / SETTLE_NS);
+    endfunction
+
+    // Square law of the starving PMOS: the frequency follows the overdrive squared
+    function automatic real frequency_at(real now);
+        real overdrive;
+        if (!enl || now < ring_start) return 0.0;
+        overdrive = OVERDRIVE_V - (vctrl_at(now) - VCTRL_V);
+        if (overdrive <= 0.0) return 0.0;
+        return FREQUENCY_MHZ * (overdrive / OVERDRIVE_V) ** 2;
+    endfunction
+
+    always @(posedge enl) begin
+        enl_rise     = $realtime;
+        release_time = enl_rise + VREG_RISE_NS + TIMER_NS;
+        if (VREG_V - VCTRL_V > OVERDRIVE_V)
+            ring_start = release_time + SETTLE_NS * $ln((VREG_V - VCTRL_V) / OVERDRIVE_V);
+        else
+            ring_start = release_time;
+    end
+
+    // Rails for the bench, sampled every 10 ns
+    always begin
+        vreg  = vreg_at($realtime);
+        vctrl = vctrl_at($realtime);
+        #10;
+    end
+
+    // Ring: its phase advances at the frequency of the moment, in steps of STEP_NS, and
+    // each half cycle ends at the exact time the phase reaches it. The ring stops as ENL
+    // falls, which the clamp latch lets happen only in a low phase.
+    localparam real STEP_NS = 2.0;
+    real phase;
+    real cycles_per_ns;
+
+    initial begin
+        clk_raw      = 1'b0;
+        enl_rise     = 0.0;
+        release_time = 0.0;
+        ring_start   = 0.0;
+        forever begin
+            phase = 0.0;
+            wait (enl === 1'b1);
+            while (enl === 1'b1) begin
+                cycles_per_ns = frequency_at($realtime) * 1e-3;
+                if (cycles_per_ns > 0.0 && phase + cycles_per_ns * STEP_NS >= 0.5) begin
+                    #((0.5 - phase) / cycles_per_ns);
+                    if (enl === 1'b1) clk_raw = ~clk_raw;
+                    phase = 0.0;
+                end else begin
+                    #(STEP_NS);
+                    phase = phase + cycles_per_ns * STEP_NS;
+                end
+            end
+        end
+    end
+
+endmodule
+
+// The macro: sequencer RTL around the analog model
+module rawtick_model #(
+    parameter real VREG_V              = 1.5,
+    parameter real VCTRL_V             = 0.171,
+    parameter real VREG_RISE_NS        = 800.0,
+    parameter real TIMER_NS            = 2000.0,
+    parameter real SETTLE_NS           = 300.0,
+    parameter real FREQUENCY_MHZ       = 25.0,
+    parameter real OVERDRIVE_V         = 0.3,
+    parameter real CLK_DELAY_NS        = 0.5,
+    parameter real ACTIVE_CURRENT_UA   = 70.0,
+    parameter real OFF_CURRENT_UA      = 0.05
+) (
+    input  logic en,
+    input  logic rst_n,
+    output logic clk,
+    output logic ready,
+    output logic clk_raw,
+    output logic analog_en,
+    output logic gate_en,
+    output real  vreg,
+    output real  vctrl,
+    output real  supply_current_ua
+);
+
+    rawtick_sequencer sequencer (
+        .en(en),
+        .rst_n(rst_n),
+        .clk(clk_raw),
+        .ready(ready),
+        .gate_en(gate_en),
+        .analog_en(analog_en)
+    );
+
+    rawtick_analog_model #(
+        .VREG_V(VREG_V),
+        .VCTRL_V(VCTRL_V),
+        .VREG_RISE_NS(VREG_RISE_NS),
+        .TIMER_NS(TIMER_NS),
+        .SETTLE_NS(SETTLE_NS),
+        .FREQUENCY_MHZ(FREQUENCY_MHZ),
+        .OVERDRIVE_V(OVERDRIVE_V),
+        .CLK_DELAY_NS(CLK_DELAY_NS),
+        .ACTIVE_CURRENT_UA(ACTIVE_CURRENT_UA),
+        .OFF_CURRENT_UA(OFF_CURRENT_UA)
+    ) analog (
+        .analog_en(analog_en),
+        .gate_en(gate_en),
+        .clk_raw(clk_raw),
+        .clk(clk),
+        .vreg(vreg),
+        .vctrl(vctrl),
+        .supply_current_ua(supply_current_ua)
+    );
+
+endmodule
