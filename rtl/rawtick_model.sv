@@ -5,16 +5,20 @@
 `timescale 1ns / 1fs
 
 module rawtick_analog_model #(
-    parameter real VREG_V              = 1.5,    // regulated rail, settled
-    parameter real VCTRL_V             = 0.171,  // ring control voltage, settled
-    parameter real VREG_RISE_NS        = 800.0,  // ENL to VREG at 95 %
-    parameter real TIMER_NS            = 2000.0, // VREG at 95 % to the start timer's release
-    parameter real SETTLE_NS           = 300.0,  // time constant of VCTRL after release
-    parameter real FREQUENCY_MHZ       = 25.0,   // CLK_RAW at VCTRL_V
-    parameter real OVERDRIVE_V         = 0.3,    // VCTRL above VCTRL_V at which the ring stops
-    parameter real CLK_DELAY_NS        = 0.5,    // CLK_RAW to CLK through the gate
-    parameter real ACTIVE_CURRENT_UA   = 70.0,   // AVDD plus DVDD while the analog runs
-    parameter real OFF_CURRENT_UA      = 0.05    // AVDD plus DVDD with the analog off
+    parameter real VREG_V              = 1.5,       // regulated rail, settled
+    parameter real VCTRL_V             = 0.171,     // ring control voltage, settled
+    parameter real VREG_RISE_NS        = 1100.0,    // ENL to VREG at 95 %
+    parameter real TIMER_NS            = 1700.0,    // VREG at 95 % to the start timer's release
+    parameter real VCTRL_SETTLE_NS     = 270.0,     // time constant of VCTRL after release
+    parameter real FIRST_RISE_NS       = 2.0,       // release to a lone CLK_RAW pulse as RUN opens the shifter
+    parameter real FIRST_FALL_NS       = 700.0,     // release to the end of that pulse
+    parameter real RING_START_NS       = 1000.0,    // release to the first edge of the running ring
+    parameter real START_MHZ           = 30.0,      // frequency as the ring starts, from the settling fit
+    parameter real FREQUENCY_SETTLE_NS = 450.0,     // time constant of the frequency after the start
+    parameter real FREQUENCY_MHZ       = 25.0,      // CLK_RAW at VCTRL_V
+    parameter real CLK_DELAY_NS        = 0.3,       // CLK_RAW to CLK through the gate
+    parameter real ACTIVE_CURRENT_UA   = 66.0,      // AVDD plus DVDD while the analog runs
+    parameter real OFF_CURRENT_UA      = 0.001      // AVDD plus DVDD with the analog off
 ) (
     input  logic analog_en,
     input  logic gate_en,
@@ -47,9 +51,10 @@ module rawtick_analog_model #(
 
     assign supply_current_ua = enl ? ACTIVE_CURRENT_UA : OFF_CURRENT_UA;
 
-    // Wake: VREG rises with one time constant; the start timer holds VCTRL at VREG, then
-    // VCTRL falls to its value. The ring starts once VREG - VCTRL exceeds the starving
-    // PMOS threshold, which is OVERDRIVE_V above VCTRL_V in VCTRL.
+    // Wake: VREG rises with one time constant, and the start timer holds VCTRL at VREG
+    // and the shifter's CLK_RAW low. At release VCTRL falls to its value. The ring
+    // starts once the starving PMOS conduct, and its frequency then settles to its value
+    // with the bias leg.
     function automatic real vreg_at(real now);
         if (!enl) return 0.0;
         return VREG_V * (1.0 - $exp(-(now - enl_rise) * $ln(20.0) / VREG_RISE_NS));
@@ -58,25 +63,22 @@ module rawtick_analog_model #(
     function automatic real vctrl_at(real now);
         if (!enl) return 0.0;
         if (now < release_time) return vreg_at(now);
-        return VCTRL_V + (VREG_V - VCTRL_V) * $exp(-(now - release_time) / SETTLE_NS);
+        return VCTRL_V + (VREG_V - VCTRL_V) * $exp(-(now - release_time) / VCTRL_SETTLE_NS);
     endfunction
 
-    // Square law of the starving PMOS: the frequency follows the overdrive squared
     function automatic real frequency_at(real now);
-        real overdrive;
         if (!enl || now < ring_start) return 0.0;
-        overdrive = OVERDRIVE_V - (vctrl_at(now) - VCTRL_V);
-        if (overdrive <= 0.0) return 0.0;
-        return FREQUENCY_MHZ * (overdrive / OVERDRIVE_V) ** 2;
+        return FREQUENCY_MHZ + (START_MHZ - FREQUENCY_MHZ) * $exp(-(now - ring_start) / FREQUENCY_SETTLE_NS);
     endfunction
+
+    // Each rise of ENL starts a wake, and each fall ends it, however short the low
+    int falls = 0;
+    always @(negedge enl) falls = falls + 1;
 
     always @(posedge enl) begin
         enl_rise     = $realtime;
         release_time = enl_rise + VREG_RISE_NS + TIMER_NS;
-        if (VREG_V - VCTRL_V > OVERDRIVE_V)
-            ring_start = release_time + SETTLE_NS * $ln((VREG_V - VCTRL_V) / OVERDRIVE_V);
-        else
-            ring_start = release_time;
+        ring_start   = release_time + RING_START_NS;
     end
 
     // Rails for the bench, sampled every 10 ns
@@ -92,6 +94,11 @@ module rawtick_analog_model #(
     localparam real STEP_NS = 2.0;
     real phase;
     real cycles_per_ns;
+    int  wake_falls;
+
+    function automatic logic awake();
+        return enl === 1'b1 && falls == wake_falls;
+    endfunction
 
     initial begin
         clk_raw      = 1'b0;
@@ -99,13 +106,28 @@ module rawtick_analog_model #(
         release_time = 0.0;
         ring_start   = 0.0;
         forever begin
-            phase = 0.0;
+            // #0 lets the wake's times be set first
             wait (enl === 1'b1);
-            while (enl === 1'b1) begin
+            #0;
+            wake_falls = falls;
+
+            // lone pulse at release
+            if (FIRST_RISE_NS < RING_START_NS) begin
+                #(release_time + FIRST_RISE_NS - $realtime);
+                if (awake()) begin
+                    clk_raw = 1'b1;
+                    #(FIRST_FALL_NS - FIRST_RISE_NS);
+                    clk_raw = 1'b0;
+                end
+            end
+
+            if (awake() && $realtime < ring_start) #(ring_start - $realtime);
+            phase = 0.5;
+            while (awake()) begin
                 cycles_per_ns = frequency_at($realtime) * 1e-3;
-                if (cycles_per_ns > 0.0 && phase + cycles_per_ns * STEP_NS >= 0.5) begin
+                if (phase + cycles_per_ns * STEP_NS >= 0.5) begin
                     #((0.5 - phase) / cycles_per_ns);
-                    if (enl === 1'b1) clk_raw = ~clk_raw;
+                    if (awake()) clk_raw = ~clk_raw;
                     phase = 0.0;
                 end else begin
                     #(STEP_NS);
@@ -121,14 +143,18 @@ endmodule
 module rawtick_model #(
     parameter real VREG_V              = 1.5,
     parameter real VCTRL_V             = 0.171,
-    parameter real VREG_RISE_NS        = 800.0,
-    parameter real TIMER_NS            = 2000.0,
-    parameter real SETTLE_NS           = 300.0,
+    parameter real VREG_RISE_NS        = 1100.0,
+    parameter real TIMER_NS            = 1700.0,
+    parameter real VCTRL_SETTLE_NS     = 270.0,
+    parameter real FIRST_RISE_NS       = 2.0,
+    parameter real FIRST_FALL_NS       = 700.0,
+    parameter real RING_START_NS       = 1000.0,
+    parameter real START_MHZ           = 30.0,
+    parameter real FREQUENCY_SETTLE_NS = 450.0,
     parameter real FREQUENCY_MHZ       = 25.0,
-    parameter real OVERDRIVE_V         = 0.3,
-    parameter real CLK_DELAY_NS        = 0.5,
-    parameter real ACTIVE_CURRENT_UA   = 70.0,
-    parameter real OFF_CURRENT_UA      = 0.05
+    parameter real CLK_DELAY_NS        = 0.3,
+    parameter real ACTIVE_CURRENT_UA   = 66.0,
+    parameter real OFF_CURRENT_UA      = 0.001
 ) (
     input  logic en,
     input  logic rst_n,
@@ -156,9 +182,13 @@ module rawtick_model #(
         .VCTRL_V(VCTRL_V),
         .VREG_RISE_NS(VREG_RISE_NS),
         .TIMER_NS(TIMER_NS),
-        .SETTLE_NS(SETTLE_NS),
+        .VCTRL_SETTLE_NS(VCTRL_SETTLE_NS),
+        .FIRST_RISE_NS(FIRST_RISE_NS),
+        .FIRST_FALL_NS(FIRST_FALL_NS),
+        .RING_START_NS(RING_START_NS),
+        .START_MHZ(START_MHZ),
+        .FREQUENCY_SETTLE_NS(FREQUENCY_SETTLE_NS),
         .FREQUENCY_MHZ(FREQUENCY_MHZ),
-        .OVERDRIVE_V(OVERDRIVE_V),
         .CLK_DELAY_NS(CLK_DELAY_NS),
         .ACTIVE_CURRENT_UA(ACTIVE_CURRENT_UA),
         .OFF_CURRENT_UA(OFF_CURRENT_UA)

@@ -1,0 +1,253 @@
+#!/usr/bin/env tclsh
+# Rawtick model bench, run by the sign-off once for each corner: block simulations give
+# the real-number model's parameters, the model runs in Icarus, and the transistors run
+# the freq bench, a wake and a power-down at the same corner for comparison.
+
+set root [pwd]
+source [file join $root scripts pick.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        puts stderr "model: $name is not set"
+        exit 1
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set jobs [expr {[info exists ::env(MODEL_JOBS)] ? $::env(MODEL_JOBS) : 2}]
+pick::run_folder $folder benches/model/model.tcl
+
+# Kit standard cells that a deck or the files it includes from the project instantiate
+proc kit_cells {text} {
+    global root
+    set all $text
+    foreach {line path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+        if {[string match $root/* $path] && [file readable $path]} {
+            set handle [open $path]
+            append all \n [read $handle]
+            close $handle
+        }
+    }
+    pick::kit_cells $all
+}
+
+# Project files that name $ROOT, which the sign-off resolves only in its own decks, go
+# into the deck inline
+proc inline_root {text} {
+    global root
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path] && [string match $root/* $path]} {
+            set handle [open $path]
+            set included [read $handle]
+            close $handle
+            if {[string match {*$ROOT*} $included]} {
+                set line [string map [list \$ROOT $root] $included]
+            }
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# A deck from a template, with the corner's models and cells and the values given
+proc deck {template name values} {
+    global root folder
+    set handle [open $template]
+    set text [read $handle]
+    close $handle
+    set text [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
+        @ROOT@ $root \$ROOT $root {*}$values] $text]
+    if {[regexp {@[A-Z]+@} $text placeholder]} { error "model: $template leaves $placeholder unset" }
+    set text [inline_root $text]
+    set lines [split $text \n]
+    set text [join [linsert $lines 1 [kit_cells $text]] \n]
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# The freq bench itself, given the corner's models and cells ahead of its own lines
+proc freq_deck {} {
+    global root folder
+    set handle [open [file join $root benches freq.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set text [join [list [lindex $lines 0] ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" {*}[lrange $lines 1 end]] \n]
+    set text [string map [list \$ROOT $root] $text]
+    set lines [split $text \n]
+    set text [join [linsert $lines 1 [kit_cells $text]] \n]
+    set path [file join $folder freq.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Lines "WORD NAME VALUE" that a run echoed, as a dict of NAME to VALUE; each name
+# wanted must be there once, as a finite number
+proc figures {output word names} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[lindex $line 0] eq $word && [llength $line] == 3} {
+            dict set found [lindex $line 1] [lindex $line 2]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "model: no '$word $name' was printed" }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "model: '$word $name' is not a number: $value"
+        }
+    }
+    return $found
+}
+
+proc freq_figure {output} {
+    foreach line [split $output \n] {
+        if {[regexp {^freq_mhz = (\S+)$} $line -> value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "model: the freq bench printed no freq_mhz"
+}
+
+# Chain at its operating point
+set outputs [pick::simulate [list [deck benches/model/chain.sp chain {}]] 1]
+set chain [figures [lindex $outputs 1] chain {vreg vthrm vps vctrl run current}]
+if {[dict get $chain run] < 0.5 * [dict get $chain vreg]} { error "model: the start timer has not released at DC" }
+
+# Blocks and transistors at the chain's operating point
+set values [list @VREG@ [dict get $chain vreg] @VTHRM@ [dict get $chain vthrm] \
+    @VCTRL@ [dict get $chain vctrl]]
+set decks [list \
+    [deck benches/model/wake_macro.sp wake_macro $values] \
+    [freq_deck] \
+    [deck benches/model/wake.sp wake $values] \
+    [deck benches/model/ring.sp ring $values] \
+    [deck benches/model/off_blocks.sp off_blocks $values] \
+    [deck benches/model/off_macro.sp off_macro $values]]
+set outputs [pick::simulate $decks $jobs]
+set output [dict create]
+foreach {path text} $outputs { dict set output [file rootname [file tail $path]] $text }
+
+set ring [figures [dict get $output ring] ring {frequency clk_delay current}]
+set wake [figures [dict get $output wake] wake {vreg_rise timer vctrl_settle fall_1 rise_1 rise_2 rise_3 rise_4}]
+set off [figures [dict get $output off_blocks] off {analog logic}]
+set macro_off [figures [dict get $output off_macro] macro {off}]
+set macro_wake [figures [dict get $output wake_macro] macro {wake}]
+set transistor_frequency [freq_figure [dict get $output freq]]
+
+# The ring's start and settling after release. The running ring starts at the first
+# rise whose period is under twice the settled one; an earlier rise is a lone pulse.
+# Its frequency then follows F + (START - F) exp(-t / SETTLE), fitted as a straight line
+# of ln|f - F| against time. The fit takes the side of F that the last cycles lie on,
+# starts at the cycle furthest from F on that side, and stops where the gap falls under
+# a fifth of that or changes sign. The ring's first cycles, slow as its swing builds,
+# lie on the other side after an overshoot and are left out.
+proc ring_start {rises frequency} {
+    for {set index 0} {$index < [llength $rises] - 1} {incr index} {
+        if {[lindex $rises $index+1] - [lindex $rises $index] < 2.0 / $frequency} { return $index }
+    }
+    error "model: the ring never ran at more than half its frequency after release"
+}
+
+proc settle_fit {rises frequency} {
+    set times {}
+    set gaps {}
+    for {set index 0} {$index < [llength $rises] - 1} {incr index} {
+        set period [expr {[lindex $rises $index+1] - [lindex $rises $index]}]
+        lappend times [expr {([lindex $rises $index+1] + [lindex $rises $index]) / 2.0 - [lindex $rises 0]}]
+        lappend gaps [expr {1.0 / $period - $frequency}]
+    }
+    set tail [lindex $gaps end]
+    set furthest {}
+    for {set index 0} {$index < [llength $gaps]} {incr index} {
+        set gap [lindex $gaps $index]
+        if {$gap * $tail > 0.0 && ($furthest eq {} || abs($gap) > abs([lindex $gaps $furthest]))} {
+            set furthest $index
+        }
+    }
+    if {$furthest eq {}} { error "model: the frequency after the start has no settling tail" }
+    set largest [lindex $gaps $furthest]
+    set fit_times {}
+    set fit_logs {}
+    foreach time [lrange $times $furthest end] gap [lrange $gaps $furthest end] {
+        if {$gap * $largest <= 0.0 || abs($gap) < 0.2 * abs($largest)} break
+        lappend fit_times $time
+        lappend fit_logs [expr {log(abs($gap))}]
+    }
+    set count [llength $fit_times]
+    if {$count < 3} { error "model: only $count cycles to fit the frequency's settling" }
+    set mean_time [expr {[tcl::mathop::+ {*}$fit_times] / $count}]
+    set mean_log [expr {[tcl::mathop::+ {*}$fit_logs] / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach time $fit_times log $fit_logs {
+        set covariance [expr {$covariance + ($time - $mean_time) * ($log - $mean_log)}]
+        set variance [expr {$variance + ($time - $mean_time) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    if {$slope >= 0.0} { error "model: the frequency does not settle after the start" }
+    set sign [expr {$largest > 0.0 ? 1.0 : -1.0}]
+    list [expr {-1.0 / $slope}] [expr {$frequency + $sign * exp($mean_log - $slope * $mean_time)}]
+}
+
+set rises {}
+for {set edge 1} {[dict exists $wake rise_$edge]} {incr edge} { lappend rises [dict get $wake rise_$edge] }
+set frequency [dict get $ring frequency]
+set start_index [ring_start $rises $frequency]
+lassign [settle_fit [lrange $rises $start_index end] $frequency] settle start
+set first_fall [expr {$start_index > 0 ? [dict get $wake fall_1] : [lindex $rises 0]}]
+
+set parameters [dict create \
+    VREG_V [dict get $chain vreg] \
+    VCTRL_V [dict get $chain vctrl] \
+    VREG_RISE_NS [expr {[dict get $wake vreg_rise] * 1e9}] \
+    TIMER_NS [expr {[dict get $wake timer] * 1e9}] \
+    VCTRL_SETTLE_NS [expr {[dict get $wake vctrl_settle] * 1e9}] \
+    FIRST_RISE_NS [expr {[lindex $rises 0] * 1e9}] \
+    FIRST_FALL_NS [expr {$first_fall * 1e9}] \
+    RING_START_NS [expr {[lindex $rises $start_index] * 1e9}] \
+    START_MHZ [expr {$start * 1e-6}] \
+    FREQUENCY_SETTLE_NS [expr {$settle * 1e9}] \
+    FREQUENCY_MHZ [expr {$frequency * 1e-6}] \
+    CLK_DELAY_NS [expr {[dict get $ring clk_delay] * 1e9}] \
+    ACTIVE_CURRENT_UA [expr {([dict get $chain current] + [dict get $ring current]) * 1e6}] \
+    OFF_CURRENT_UA [expr {([dict get $off analog] + [dict get $off logic]) * 1e6}]]
+set handle [open [file join $folder model_parameters.txt] w]
+dict for {name value} $parameters { puts $handle "$name $value" }
+close $handle
+
+# The model in Icarus
+set defines {}
+dict for {name value} $parameters { lappend defines -Pmodel_bench.$name=$value }
+set compiled [file join $folder model.vvp]
+exec iverilog -g2012 -o $compiled {*}$defines -s model_bench \
+    rtl/rawtick_sequencer.sv rtl/rawtick_model.sv benches/model/model_tb.sv 2>@1
+set model_output [exec vvp -n $compiled 2>@1]
+set handle [open [file join $folder model.log] w]
+puts $handle $model_output
+close $handle
+set model [dict create]
+foreach line [split $model_output \n] {
+    if {[regexp {^(model_\w+) = (\S+)$} $line -> name value]} { dict set model $name $value }
+}
+foreach name {model_frequency_mhz model_wake_us model_off_current_ua} {
+    if {![dict exists $model $name] || ![string is double -strict [dict get $model $name]]} {
+        error "model: Icarus printed no $name"
+    }
+}
+
+# Figures: the model against the transistors at this corner
+set model_frequency [dict get $model model_frequency_mhz]
+set error_pct [expr {abs($model_frequency - $transistor_frequency) / $transistor_frequency * 100.0}]
+puts [format "frequency_error_pct = %.4f" $error_pct]
+puts [format "model_frequency_mhz = %.4f" $model_frequency]
+puts [format "transistor_frequency_mhz = %.4f" $transistor_frequency]
+puts [format "model_wake_us = %.4f" [dict get $model model_wake_us]]
+puts [format "transistor_wake_us = %.4f" [expr {[dict get $macro_wake wake] * 1e6}]]
+puts [format "model_off_current_ua = %.6f" [dict get $model model_off_current_ua]]
+puts [format "transistor_off_current_ua = %.6f" [expr {[dict get $macro_off off] * 1e6}]]

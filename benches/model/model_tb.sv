@@ -1,0 +1,89 @@
+// Rawtick model bench: one wake from rest, 30 gated cycles, then a power-down
+
+`timescale 1ns / 1fs
+
+module model_bench #(
+    parameter real VREG_V              = 1.5,
+    parameter real VCTRL_V             = 0.171,
+    parameter real VREG_RISE_NS        = 1100.0,
+    parameter real TIMER_NS            = 1700.0,
+    parameter real VCTRL_SETTLE_NS     = 270.0,
+    parameter real FIRST_RISE_NS       = 2.0,
+    parameter real FIRST_FALL_NS       = 700.0,
+    parameter real RING_START_NS       = 1000.0,
+    parameter real START_MHZ           = 30.0,
+    parameter real FREQUENCY_SETTLE_NS = 450.0,
+    parameter real FREQUENCY_MHZ       = 25.0,
+    parameter real CLK_DELAY_NS        = 0.3,
+    parameter real ACTIVE_CURRENT_UA   = 66.0,
+    parameter real OFF_CURRENT_UA      = 0.001
+);
+
+    logic en;
+    logic rst_n;
+    logic clk;
+    logic ready;
+    logic clk_raw;
+    logic analog_en;
+    logic gate_en;
+    real  vreg;
+    real  vctrl;
+    real  supply_current_ua;
+    realtime enable_time;
+    realtime ready_time;
+    realtime first_edge;
+
+    rawtick_model #(
+        .VREG_V(VREG_V),
+        .VCTRL_V(VCTRL_V),
+        .VREG_RISE_NS(VREG_RISE_NS),
+        .TIMER_NS(TIMER_NS),
+        .VCTRL_SETTLE_NS(VCTRL_SETTLE_NS),
+        .FIRST_RISE_NS(FIRST_RISE_NS),
+        .FIRST_FALL_NS(FIRST_FALL_NS),
+        .RING_START_NS(RING_START_NS),
+        .START_MHZ(START_MHZ),
+        .FREQUENCY_SETTLE_NS(FREQUENCY_SETTLE_NS),
+        .FREQUENCY_MHZ(FREQUENCY_MHZ),
+        .CLK_DELAY_NS(CLK_DELAY_NS),
+        .ACTIVE_CURRENT_UA(ACTIVE_CURRENT_UA),
+        .OFF_CURRENT_UA(OFF_CURRENT_UA)
+    ) macro (.*);
+
+    // A wake that never reaches READY ends the run without figures
+    initial begin
+        #50000;
+        $display("model bench: no READY within 50 us of the start");
+        $fatal(1);
+    end
+
+    initial begin
+        en    = 1'b0;
+        rst_n = 1'b1;
+        #10 rst_n = 1'b0;
+        #90 rst_n = 1'b1;
+
+        // wake, as the transistor runs: EN at 0.3 us
+        #200 en = 1'b1;
+        enable_time = $realtime;
+        @(posedge ready);
+        ready_time = $realtime;
+
+        // 30 gated periods once the frequency has settled, as in the freq bench
+        #3000;
+        @(posedge clk);
+        first_edge = $realtime;
+        repeat (30) @(posedge clk);
+        $display("model_frequency_mhz = %.6f", 30.0e3 / ($realtime - first_edge));
+        $display("model_wake_us = %.6f", (ready_time - enable_time) * 1e-3);
+        $display("model_active_current_ua = %.6f", supply_current_ua);
+
+        // power-down
+        en = 1'b0;
+        @(negedge analog_en);
+        #1000;
+        $display("model_off_current_ua = %.6f", supply_current_ua);
+        $finish;
+    end
+
+endmodule
