@@ -90,7 +90,10 @@ Findings
      - minor
      - The shifter's clamp and the analog enable pass through a latch that
        is open only while CLK_RAW is low.
-     - reset case of the chip bench (reset_clk_low, reset_analog_off).
+     - reset case of the chip bench (reset_clk_low, reset_analog_off), and
+       the reset cases of the sequencer bench around the model (reset in
+       the wake, the count, the run and the closing, and EN with RST_N in a
+       CLK high pulse; sequencer_bench).
    * - R10
      - VREF missing at EN, or DVDD up with busy set and no RST_N, leaves the
        analog on.
@@ -98,8 +101,8 @@ Findings
      - RST_N is required after the supplies ramp and EN waits for VREF.
        Both are in the README's port table.
      - chip bench, which holds RST_N low for the first 0.1 us and ends in a
-       reset that must leave VREG at VSS (reset_analog_off). The Icarus
-       reset test is not built yet and is listed in signoff/pending.
+       reset that must leave VREG at VSS (reset_analog_off), and the Icarus
+       reset test of the sequencer bench (sequencer_reset).
    * - R11
      - Offsets reach VCTRL through their gains: 3 sigma about 12 % at
        -40 C.

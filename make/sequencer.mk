@@ -1,4 +1,4 @@
-# Sequencer: Verilator library for d_cosim, and the kit-cell netlist
+# Sequencer: Verilator library for d_cosim, the kit-cell netlist and the logic bench
 
 SEQUENCER_RTL := rtl/rawtick_sequencer.sv
 SEQUENCER_DIR := build/sequencer
@@ -6,7 +6,7 @@ SEQUENCER_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_
 SEQUENCER_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: sequencer sequencer-cosim sequencer-cells
+.PHONY: sequencer sequencer-cosim sequencer-cells sequencer-bench
 sequencer: sequencer-cosim sequencer-cells
 sequencer-cosim: $(SEQUENCER_DIR)/rawtick_sequencer_cosim.so
 sequencer-cells: $(SEQUENCER_DIR)/rawtick_sequencer_cells.spice
@@ -59,3 +59,7 @@ $(SEQUENCER_DIR)/rawtick_sequencer_mapped.v: $(SEQUENCER_RTL) | $(SEQUENCER_DIR)
 
 $(SEQUENCER_DIR)/rawtick_sequencer_cells.spice: $(SEQUENCER_DIR)/rawtick_sequencer_mapped.v scripts/sequencer_spice.tcl
 	tclsh scripts/sequencer_spice.tcl $< $(SEQUENCER_CELLS) $@
+
+# Self-checking bench around the model and the Icarus reset test
+sequencer-bench:
+	tclsh benches/sequencer/sequencer.tcl

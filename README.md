@@ -55,6 +55,18 @@ and the analog is switched off only after CLK_RAW is low, by a latch in the
 shifter. The start timer is emptied whenever the analog is off, so every wake
 waits the full time.
 
+Counted in CLK_RAW rising edges, READY rises on the 66th edge after EN: two
+for the synchroniser, one for the hold stage that the count waits on, and 63
+steps of the Gray count. It falls on the second edge after EN falls, and
+ANALOG_EN follows two edges later. The count advances only while EN was high
+at the last three edges and clears only when EN was low at the last two, so
+a dip of EN that one edge sees costs three edges and keeps the count, while
+a longer one starts it again. Once READY is up, a dip that one edge sees
+drops READY for one cycle and holds back one CLK pulse. The sequencer bench
+(`benches/sequencer/sequencer_tb.sv`) checks these numbers on the RTL
+around the real-number model `rtl/rawtick_model.sv`, together with the gate,
+the clamp and RST_N at every stage of a wake and a closing.
+
 No block is self-biased, so none needs a start-up circuit. The regulator,
 the ctat buffer and the op-amp each take their bias current from a
 res_high_po resistor to their own rail, switched by the enable, and the
@@ -96,13 +108,22 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | core_start (rawtick_core) | ≤ 2 us | 1.26 us | slow | core_start | met |
 | period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
 | model_agreement | ≤ 1.5 % | not built | | | pending |
-| sequencer rows, flow rows | | not built | | | pending |
+| sequencer_bench | 0 failures | 0 | model, RTL | sequencer | met |
+| sequencer_checks | ≥ 20 checks | 157 | model, RTL | sequencer | met |
+| sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus | sequencer | met |
+| flow rows | | not built | | | pending |
+
+The three sequencer rows are from `signoff sim signoff/rawtick.toml sequencer
+--corner tt`, not yet from a CI run. The bench is logic only, so no corner
+bears on it.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS, and `signoff run signoff/rawtick_core.toml` ends in SIGNOFF PASS
-(3213 um², 314 fF of extracted wiring). Both planted faults are
-caught: the op-amp's Miller capacitor at a tenth of its width fails
-opamp_phase_margin, and M1's well joined to the ring's fails LVS. The wake
+(3213 um², 314 fF of extracted wiring). The op-amp's Miller capacitor at
+a tenth of its width fails opamp_phase_margin, and M1's well joined to the
+ring's fails LVS. The sequencer's count one step short
+(`tests/faults/sequencer_count_short.patch`, READY on the 65th edge) gives
+10 failures of sequencer_bench in a patched copy, run outside CI. The wake
 takes 5.8 to 7.1 us over the corners. With VCTRL held at its tt value the
 clock would run from 6.85 to 54.27 MHz over the corners (frozen
 bench), which is the spread the compensation removes.
@@ -139,8 +160,9 @@ other leaves from their schematics).
 
 ## Building and running
 
-The build needs ngspice 45 with d_cosim, xschem, Yosys, Verilator, tclsh with
-tcllib, GNU make and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+The build needs ngspice 45 with d_cosim, xschem, Yosys, Verilator, Icarus
+Verilog (12 or later), tclsh with tcllib, GNU make and the SKY130 PDK under
+`$PDK_ROOT` (default `/opt/pdk`).
 Sign-off needs the `signoff` command. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then every run ends in `SIGNOFF OPEN`
 with the open items of `signoff/pending`.
@@ -150,6 +172,7 @@ with the open items of `signoff/pending`.
 | `make` | Netlists the xschem leaves, draws the core (`layout/rawtick_core.tcl` in Magic), builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
 | `make layout-png` | Draws `doc/rawtick_core_layout.png` from the core's GDS |
 | `make sim` | Runs the chip bench at tt and prints its figures |
+| `make sequencer-bench` | Runs the sequencer bench around the model and the reset test in Icarus, and prints failures, checks and unknown outputs |
 | `make test` | Runs the known-answer tests of the pick and of the clock measurements (what CI runs before sign-off) |
 | `make pick` | Extracts the core, runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
 | `make rings` | Runs the three candidate rings alone over the corners and writes `runs/rings.csv` |
@@ -168,8 +191,8 @@ and its own wall time.
 |---|---|
 | `xschem/` | Leaf cells, one block a file |
 | `spice/` | The analog level, the macro level, the sequencer's d_cosim wrapper and the picked trim |
-| `rtl/` | The sequencer in SystemVerilog |
-| `benches/` | ngspice benches of the sign-off, and the clock measurement they share |
+| `rtl/` | The sequencer in SystemVerilog, and the real-number model of the analog part |
+| `benches/` | ngspice benches of the sign-off, the clock measurement they share, and the sequencer's testbenches |
 | `layout/` | The core's Magic Tcl script |
 | `pick/`, `scripts/` | Block decks and scripts of the resistor pick, the ring candidates, the crossings and the layout plot |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the open items |
