@@ -59,3 +59,8 @@ $(SEQUENCER_DIR)/rawtick_sequencer_mapped.v: $(SEQUENCER_RTL) | $(SEQUENCER_DIR)
 
 $(SEQUENCER_DIR)/rawtick_sequencer_cells.spice: $(SEQUENCER_DIR)/rawtick_sequencer_mapped.v scripts/sequencer_spice.tcl
 	tclsh scripts/sequencer_spice.tcl $< $(SEQUENCER_CELLS) $@
+
+# Stock OpenROAD flow at slow and fast, into build/flow
+.PHONY: flow
+flow:
+	bash scripts/flow.sh

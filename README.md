@@ -96,7 +96,15 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | core_start (rawtick_core) | ≤ 2 us | 1.26 us | slow | core_start | met |
 | period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
 | model_agreement | ≤ 1.5 % | not built | | | pending |
-| sequencer rows, flow rows | | not built | | | pending |
+| sequencer rows | | not built | | | pending |
+| flow_route | 0 | 0 | after detailed routing | flow | met |
+| flow_setup_slack | ≥ 0 ns | 24.19 ns | slow | flow | met |
+| flow_hold_slack | ≥ 0 ns | 0.150 ns | fast | flow | met |
+
+The three flow rows are not yet from a CI run. They come from `signoff sim
+signoff/rawtick.toml flow --corner tt`, which runs the sequencer through the
+stock OpenROAD flow and times the routed design at the slow and fast corners
+with a 5 % derate (`scripts/flow.sh`).
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS, and `signoff run signoff/rawtick_core.toml` ends in SIGNOFF PASS
@@ -141,6 +149,8 @@ other leaves from their schematics).
 
 The build needs ngspice 45 with d_cosim, xschem, Yosys, Verilator, tclsh with
 tcllib, GNU make and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+The sequencer's flow needs OpenROAD and the OpenROAD flow scripts under
+`$FLOW_HOME`.
 Sign-off needs the `signoff` command. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then every run ends in `SIGNOFF OPEN`
 with the open items of `signoff/pending`.
@@ -149,6 +159,7 @@ with the open items of `signoff/pending`.
 |---|---|
 | `make` | Netlists the xschem leaves, draws the core (`layout/rawtick_core.tcl` in Magic), builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
 | `make layout-png` | Draws `doc/rawtick_core_layout.png` from the core's GDS |
+| `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow` and prints its routing violations and worst slack |
 | `make sim` | Runs the chip bench at tt and prints its figures |
 | `make test` | Runs the known-answer tests of the pick and of the clock measurements (what CI runs before sign-off) |
 | `make pick` | Extracts the core, runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
@@ -169,6 +180,7 @@ and its own wall time.
 | `xschem/` | Leaf cells, one block a file |
 | `spice/` | The analog level, the macro level, the sequencer's d_cosim wrapper and the picked trim |
 | `rtl/` | The sequencer in SystemVerilog |
+| `flow/` | The sequencer's OpenROAD flow configuration and constraints |
 | `benches/` | ngspice benches of the sign-off, and the clock measurement they share |
 | `layout/` | The core's Magic Tcl script |
 | `pick/`, `scripts/` | Block decks and scripts of the resistor pick, the ring candidates, the crossings and the layout plot |
