@@ -63,3 +63,8 @@ $(SEQUENCER_DIR)/rawtick_sequencer_cells.spice: $(SEQUENCER_DIR)/rawtick_sequenc
 # Self-checking bench around the model and the Icarus reset test
 sequencer-bench:
 	tclsh benches/sequencer/sequencer.tcl
+
+# Stock OpenROAD flow at slow and fast, into build/flow
+.PHONY: flow
+flow:
+	bash scripts/flow.sh

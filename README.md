@@ -111,11 +111,18 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | sequencer_bench | 0 failures | 0 | model, RTL | sequencer | met |
 | sequencer_checks | ≥ 20 checks | 157 | model, RTL | sequencer | met |
 | sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus | sequencer | met |
-| flow rows | | not built | | | pending |
+| flow_route | 0 | 0 | after detailed routing | flow | met |
+| flow_setup_slack | ≥ 0 ns | 24.19 ns | slow | flow | met |
+| flow_hold_slack | ≥ 0 ns | 0.150 ns | fast | flow | met |
 
 The three sequencer rows are from `signoff sim signoff/rawtick.toml sequencer
 --corner tt`, not yet from a CI run. The bench is logic only, so no corner
 bears on it.
+
+The three flow rows are not yet from a CI run. They come from `signoff sim
+signoff/rawtick.toml flow --corner tt`, which runs the sequencer through the
+stock OpenROAD flow and times the routed design at the slow and fast corners
+with a 5 % derate (`scripts/flow.sh`).
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS, and `signoff run signoff/rawtick_core.toml` ends in SIGNOFF PASS
@@ -163,6 +170,8 @@ other leaves from their schematics).
 The build needs ngspice 45 with d_cosim, xschem, Yosys, Verilator, Icarus
 Verilog (12 or later), tclsh with tcllib, GNU make and the SKY130 PDK under
 `$PDK_ROOT` (default `/opt/pdk`).
+The sequencer's flow needs OpenROAD and the OpenROAD flow scripts under
+`$FLOW_HOME`.
 Sign-off needs the `signoff` command. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then every run ends in `SIGNOFF OPEN`
 with the open items of `signoff/pending`.
@@ -171,6 +180,7 @@ with the open items of `signoff/pending`.
 |---|---|
 | `make` | Netlists the xschem leaves, draws the core (`layout/rawtick_core.tcl` in Magic), builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
 | `make layout-png` | Draws `doc/rawtick_core_layout.png` from the core's GDS |
+| `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow` and prints its routing violations and worst slack |
 | `make sim` | Runs the chip bench at tt and prints its figures |
 | `make sequencer-bench` | Runs the sequencer bench around the model and the reset test in Icarus, and prints failures, checks and unknown outputs |
 | `make test` | Runs the known-answer tests of the pick and of the clock measurements (what CI runs before sign-off) |
@@ -192,6 +202,7 @@ and its own wall time.
 | `xschem/` | Leaf cells, one block a file |
 | `spice/` | The analog level, the macro level, the sequencer's d_cosim wrapper and the picked trim |
 | `rtl/` | The sequencer in SystemVerilog, and the real-number model of the analog part |
+| `flow/` | The sequencer's OpenROAD flow configuration and constraints |
 | `benches/` | ngspice benches of the sign-off, the clock measurement they share, and the sequencer's testbenches |
 | `layout/` | The core's Magic Tcl script |
 | `pick/`, `scripts/` | Block decks and scripts of the resistor pick, the ring candidates, the crossings and the layout plot |
