@@ -828,3 +828,32 @@ the duty error is 0.84 %, and at fs and 125 C it is 6.63 %, over the 5 % of
 duty_cycle, with a wake of 7.0 us and a gated error of 6.4 %. That case is
 listed in ``signoff/pending`` (duty_crossing_fs_hot) until the shifter is
 squared for it.
+
+Model frequency from the ring alone
+-----------------------------------
+
+The model bench's first cut took the model's frequency from the ring, shifter
+and gate run alone, on an ideal VCTRL at the value of the chain's operating
+point (regulator, ctat, op-amp and sensor with the ring parked). At fs the
+model ran 1.66 % slow against the freq bench (27.76 against 28.22 MHz, one
+``signoff sim ... model`` run at each corner, extracted core), over the
+1.5 % of model_agreement. The chain's DC VCTRL there is 0.0920 V, and the
+freq bench's running average is 0.0900 V. At −40 °C the ring moves about
+1 % per mV, and the 2 mV come from the ring's kicks on VCTRL, which the op-amp
+averages with an offset. The block split now runs the op-amp with the ring:
+the control block is the op-amp, core, shifter and gate on ideal VREG, VTHRM
+and VR from the chain block. The same run then gives 0.008 to 0.066 % over
+the five corners.
+
+Model wake with a ring that stops below an overdrive
+----------------------------------------------------
+
+The model first held the ring silent until VCTRL fell to a square-law
+overdrive fitted from two ring runs, and had no CLK_RAW edge before that. The
+wake block (the analog part woken by ANALOG_EN, tt) shows otherwise. One lone
+CLK_RAW pulse passes 2 ns after release, as RUN opens the shifter, and lasts
+about 1 us. The running ring starts about 1.04 us after release, overshoots
+to about 30 MHz and settles over a few hundred nanoseconds. The sequencer
+counts that lone pulse. The model now has the pulse, the start and an
+exponential settling fitted to the block's cycles, and its wake delay lies
+within 0.2 us of the transistors' at every corner.

@@ -24,12 +24,11 @@ xshifter vreg dvdd 0 ring run aen enl enl_b clk_raw rawtick_shifter
 .control
 set num_threads=1
 op
-let analog_current = -(i(vavdd) + i(vdvdd))
 echo "chain vreg $&v(vreg)"
 echo "chain vthrm $&v(vthrm)"
+echo "chain vr $&v(vr)"
 echo "chain vps $&v(vps)"
 echo "chain vctrl $&v(vctrl)"
 echo "chain run $&v(run)"
-echo "chain current $&analog_current"
 .endc
 .end

@@ -116,25 +116,25 @@ proc freq_figure {output} {
 
 # Chain at its operating point
 set outputs [pick::simulate [list [deck benches/model/chain.sp chain {}]] 1]
-set chain [figures [lindex $outputs 1] chain {vreg vthrm vps vctrl run current}]
+set chain [figures [lindex $outputs 1] chain {vreg vthrm vr vps vctrl run}]
 if {[dict get $chain run] < 0.5 * [dict get $chain vreg]} { error "model: the start timer has not released at DC" }
 
 # Blocks and transistors at the chain's operating point
 set values [list @VREG@ [dict get $chain vreg] @VTHRM@ [dict get $chain vthrm] \
-    @VCTRL@ [dict get $chain vctrl]]
+    @VR@ [dict get $chain vr] @VCTRL@ [dict get $chain vctrl]]
 set decks [list \
     [deck benches/model/wake_macro.sp wake_macro $values] \
     [freq_deck] \
     [deck benches/model/wake.sp wake $values] \
-    [deck benches/model/ring.sp ring $values] \
+    [deck benches/model/control.sp control $values] \
     [deck benches/model/off_blocks.sp off_blocks $values] \
     [deck benches/model/off_macro.sp off_macro $values]]
 set outputs [pick::simulate $decks $jobs]
 set output [dict create]
 foreach {path text} $outputs { dict set output [file rootname [file tail $path]] $text }
 
-set ring [figures [dict get $output ring] ring {frequency clk_delay current}]
-set wake [figures [dict get $output wake] wake {vreg_rise timer vctrl_settle fall_1 rise_1 rise_2 rise_3 rise_4}]
+set control [figures [dict get $output control] control {frequency clk_delay vctrl}]
+set wake [figures [dict get $output wake] wake {vreg_rise timer vctrl_settle fall_1 rise_1 rise_2 rise_3 rise_4 current}]
 set off [figures [dict get $output off_blocks] off {analog logic}]
 set macro_off [figures [dict get $output off_macro] macro {off}]
 set macro_wake [figures [dict get $output wake_macro] macro {wake}]
@@ -142,11 +142,9 @@ set transistor_frequency [freq_figure [dict get $output freq]]
 
 # The ring's start and settling after release. The running ring starts at the first
 # rise whose period is under twice the settled one; an earlier rise is a lone pulse.
-# Its frequency then follows F + (START - F) exp(-t / SETTLE), fitted as a straight line
-# of ln|f - F| against time. The fit takes the side of F that the last cycles lie on,
-# starts at the cycle furthest from F on that side, and stops where the gap falls under
-# a fifth of that or changes sign. The ring's first cycles, slow as its swing builds,
-# lie on the other side after an overshoot and are left out.
+# Its frequency then settles as A + B exp(-t / SETTLE). The fit starts at the extreme
+# cycle that the last ones move away from (the peak of an overshoot, or the slowest
+# cycle of a rise), and takes SETTLE from a grid, with A and B by least squares.
 proc ring_start {rises frequency} {
     for {set index 0} {$index < [llength $rises] - 1} {incr index} {
         if {[lindex $rises $index+1] - [lindex $rises $index] < 2.0 / $frequency} { return $index }
@@ -154,68 +152,78 @@ proc ring_start {rises frequency} {
     error "model: the ring never ran at more than half its frequency after release"
 }
 
-proc settle_fit {rises frequency} {
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc settle_fit {rises} {
     set times {}
-    set gaps {}
+    set frequencies {}
     for {set index 0} {$index < [llength $rises] - 1} {incr index} {
         set period [expr {[lindex $rises $index+1] - [lindex $rises $index]}]
         lappend times [expr {([lindex $rises $index+1] + [lindex $rises $index]) / 2.0 - [lindex $rises 0]}]
-        lappend gaps [expr {1.0 / $period - $frequency}]
+        lappend frequencies [expr {1.0 / $period}]
     }
-    set tail [lindex $gaps end]
-    set furthest {}
-    for {set index 0} {$index < [llength $gaps]} {incr index} {
-        set gap [lindex $gaps $index]
-        if {$gap * $tail > 0.0 && ($furthest eq {} || abs($gap) > abs([lindex $gaps $furthest]))} {
-            set furthest $index
+    if {[llength $frequencies] < 14} { error "model: only [llength $frequencies] cycles after the start" }
+    set falling [expr {[mean [lrange $frequencies end-4 end]] < [mean [lrange $frequencies end-9 end-5]]}]
+    set extreme 0
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set value [lindex $frequencies $index]
+        if {$falling ? $value > [lindex $frequencies $extreme] : $value < [lindex $frequencies $extreme]} {
+            set extreme $index
         }
     }
-    if {$furthest eq {}} { error "model: the frequency after the start has no settling tail" }
-    set largest [lindex $gaps $furthest]
-    set fit_times {}
-    set fit_logs {}
-    foreach time [lrange $times $furthest end] gap [lrange $gaps $furthest end] {
-        if {$gap * $largest <= 0.0 || abs($gap) < 0.2 * abs($largest)} break
-        lappend fit_times $time
-        lappend fit_logs [expr {log(abs($gap))}]
+    set times [lrange $times $extreme end]
+    set frequencies [lrange $frequencies $extreme end]
+    if {[llength $times] < 4} { error "model: only [llength $times] cycles to fit the frequency's settling" }
+
+    set best {}
+    for {set step 0} {$step <= 200} {incr step} {
+        set settle [expr {30e-9 * 10.0 ** ($step / 80.0)}]
+        set shapes [lmap time $times { expr {exp(-$time / $settle)} }]
+        set mean_shape [mean $shapes]
+        set mean_frequency [mean $frequencies]
+        set covariance 0.0
+        set variance 0.0
+        foreach shape $shapes frequency $frequencies {
+            set covariance [expr {$covariance + ($shape - $mean_shape) * ($frequency - $mean_frequency)}]
+            set variance [expr {$variance + ($shape - $mean_shape) ** 2}]
+        }
+        set scale [expr {$covariance / $variance}]
+        set final [expr {$mean_frequency - $scale * $mean_shape}]
+        set residual 0.0
+        foreach shape $shapes frequency $frequencies {
+            set residual [expr {$residual + ($frequency - $final - $scale * $shape) ** 2}]
+        }
+        if {$best eq {} || $residual < [lindex $best 0]} { set best [list $residual $settle $final $scale] }
     }
-    set count [llength $fit_times]
-    if {$count < 3} { error "model: only $count cycles to fit the frequency's settling" }
-    set mean_time [expr {[tcl::mathop::+ {*}$fit_times] / $count}]
-    set mean_log [expr {[tcl::mathop::+ {*}$fit_logs] / $count}]
-    set covariance 0.0
-    set variance 0.0
-    foreach time $fit_times log $fit_logs {
-        set covariance [expr {$covariance + ($time - $mean_time) * ($log - $mean_log)}]
-        set variance [expr {$variance + ($time - $mean_time) ** 2}]
-    }
-    set slope [expr {$covariance / $variance}]
-    if {$slope >= 0.0} { error "model: the frequency does not settle after the start" }
-    set sign [expr {$largest > 0.0 ? 1.0 : -1.0}]
-    list [expr {-1.0 / $slope}] [expr {$frequency + $sign * exp($mean_log - $slope * $mean_time)}]
+    lassign $best residual settle final scale
+    if {$settle > 9e-6} { error "model: no settling time constant under 9 us fits the cycles after the start" }
+    if {$final <= 0.0} { error "model: the settling fit gives no final frequency" }
+    list $settle [expr {($final + $scale) / $final}]
 }
 
 set rises {}
 for {set edge 1} {[dict exists $wake rise_$edge]} {incr edge} { lappend rises [dict get $wake rise_$edge] }
-set frequency [dict get $ring frequency]
+set frequency [dict get $control frequency]
 set start_index [ring_start $rises $frequency]
-lassign [settle_fit [lrange $rises $start_index end] $frequency] settle start
+lassign [settle_fit [lrange $rises $start_index end]] settle start_ratio
 set first_fall [expr {$start_index > 0 ? [dict get $wake fall_1] : [lindex $rises 0]}]
 
 set parameters [dict create \
     VREG_V [dict get $chain vreg] \
-    VCTRL_V [dict get $chain vctrl] \
+    VCTRL_V [dict get $control vctrl] \
     VREG_RISE_NS [expr {[dict get $wake vreg_rise] * 1e9}] \
     TIMER_NS [expr {[dict get $wake timer] * 1e9}] \
     VCTRL_SETTLE_NS [expr {[dict get $wake vctrl_settle] * 1e9}] \
     FIRST_RISE_NS [expr {[lindex $rises 0] * 1e9}] \
     FIRST_FALL_NS [expr {$first_fall * 1e9}] \
     RING_START_NS [expr {[lindex $rises $start_index] * 1e9}] \
-    START_MHZ [expr {$start * 1e-6}] \
+    START_MHZ [expr {$frequency * $start_ratio * 1e-6}] \
     FREQUENCY_SETTLE_NS [expr {$settle * 1e9}] \
     FREQUENCY_MHZ [expr {$frequency * 1e-6}] \
-    CLK_DELAY_NS [expr {[dict get $ring clk_delay] * 1e9}] \
-    ACTIVE_CURRENT_UA [expr {([dict get $chain current] + [dict get $ring current]) * 1e6}] \
+    CLK_DELAY_NS [expr {[dict get $control clk_delay] * 1e9}] \
+    ACTIVE_CURRENT_UA [expr {[dict get $wake current] * 1e6}] \
     OFF_CURRENT_UA [expr {([dict get $off analog] + [dict get $off logic]) * 1e6}]]
 set handle [open [file join $folder model_parameters.txt] w]
 dict for {name value} $parameters { puts $handle "$name $value" }

@@ -50,10 +50,12 @@ module model_bench #(
         .OFF_CURRENT_UA(OFF_CURRENT_UA)
     ) macro (.*);
 
-    // A wake that never reaches READY ends the run without figures
+    // A wake that never reaches READY, or a clock that stops, ends the run without figures
+    localparam real SETTLED_NS = 10.0 * FREQUENCY_SETTLE_NS > 3000.0 ? 10.0 * FREQUENCY_SETTLE_NS : 3000.0;
+
     initial begin
-        #50000;
-        $display("model bench: no READY within 50 us of the start");
+        #(50000.0 + SETTLED_NS);
+        $display("model bench: no READY or no settled clock within %.1f us of the start", (50000.0 + SETTLED_NS) * 1e-3);
         $fatal(1);
     end
 
@@ -70,7 +72,7 @@ module model_bench #(
         ready_time = $realtime;
 
         // 30 gated periods once the frequency has settled, as in the freq bench
-        #3000;
+        #(SETTLED_NS);
         @(posedge clk);
         first_edge = $realtime;
         repeat (30) @(posedge clk);

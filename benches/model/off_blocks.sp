@@ -27,11 +27,11 @@ cready ready 0 20f
 .control
 set num_threads=1
 save vanalog_avdd#branch vanalog_dvdd#branch vlogic_dvdd#branch
-tran 1n 2u
+tran 1n 1u
 let analog = -(i(vanalog_avdd) + i(vanalog_dvdd))
 let logic = -i(vlogic_dvdd)
-meas tran analog_off avg analog from=1u to=2u
-meas tran logic_off avg logic from=1u to=2u
+meas tran analog_off avg analog from=0.5u to=1u
+meas tran logic_off avg logic from=0.5u to=1u
 echo "off analog $&analog_off"
 echo "off logic $&logic_off"
 .endc

@@ -26,9 +26,9 @@ cready ready 0 20f
 .control
 set num_threads=1
 save vavdd#branch vdvdd#branch
-tran 1n 2u
+tran 1n 1u
 let supply = -(i(vavdd) + i(vdvdd))
-meas tran off avg supply from=1u to=2u
+meas tran off avg supply from=0.5u to=1u
 echo "macro off $&off"
 .endc
 .end

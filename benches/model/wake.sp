@@ -25,7 +25,7 @@ cnext clk_next 0 5f
 
 .control
 set num_threads=1
-save aen clk_raw dvdd xanalog.vreg xanalog.run xanalog.vctrl
+save aen clk_raw dvdd xanalog.vreg xanalog.run xanalog.vctrl vavdd#branch vdvdd#branch
 
 * the slowest corner releases near 3.3 us, and its ring needs 1.3 us to start; 1 us more
 * covers most of the frequency's settling
@@ -52,14 +52,24 @@ meas tran first_fall when v(clk_raw)=$&threshold fall=1 from=$&release
 let since_release = first_fall - release
 echo "wake fall_1 $&since_release"
 let edge = 1
+let count = 0
 while edge <= 40
   let rise = -1
   meas tran rise when v(clk_raw)=$&threshold rise=$&edge from=$&release
   if rise > 0
     let since_release = rise - release
     echo "wake rise_$&edge $&since_release"
+    let count = edge
   end
   let edge = edge + 1
 end
+
+* current while the ring runs, over the last ten cycles
+let from_edge = count - 10
+meas tran window_start when v(clk_raw)=$&threshold rise=$&from_edge from=$&release
+meas tran window_end when v(clk_raw)=$&threshold rise=$&count from=$&release
+let supply = -(i(vavdd) + i(vdvdd))
+meas tran running_current avg supply from=$&window_start to=$&window_end
+echo "wake current $&running_current"
 .endc
 .end

@@ -28,7 +28,7 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save en ready dvdd
+save en ready clk dvdd xchip.clk_raw xchip.xanalog.vreg xchip.xanalog.vctrl
 
 * the slowest wake reaches READY near 7.1 us after EN
 tran 0.2n 8.6u
@@ -37,5 +37,8 @@ meas tran enable when v(en)=$&threshold rise=1
 meas tran ready_rise when v(ready)=$&threshold rise=1
 let wake = ready_rise - enable
 echo "macro wake $&wake"
+
+* the wake's waveforms, for the datasheet's plot
+write wake_macro.raw v(en) v(ready) v(clk) v(xchip.clk_raw) v(xchip.xanalog.vreg) v(xchip.xanalog.vctrl)
 .endc
 .end
