@@ -10,8 +10,9 @@ CONFIG := signoff/rawtick.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/rawtick_core.gds
 PYTHON_EXE ?= python3
+PLOT_PYTHON ?= python3
 
-.PHONY: all netlists layout layout-png sim pick sensor rings test clean
+.PHONY: all netlists layout layout-png plots sim pick sensor rings test clean
 all: netlists sequencer layout
 
 netlists: $(NETLISTS)
@@ -36,6 +37,10 @@ $(CORE_GDS): layout/rawtick_core.tcl
 # doc/rawtick_core_layout.png is generated here from the core's GDS
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) doc/rawtick_core_layout.png
+
+# the datasheet's plots, from the last whole sign-off run (needs matplotlib)
+plots:
+	$(PLOT_PYTHON) scripts/datasheet_plots.py build/signoff/rawtick doc
 
 # chip bench at tt
 sim: all
