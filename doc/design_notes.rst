@@ -828,3 +828,24 @@ the duty error is 0.84 %, and at fs and 125 C it is 6.63 %, over the 5 % of
 duty_cycle, with a wake of 7.0 us and a gated error of 6.4 %. That case is
 listed in ``signoff/pending`` (duty_crossing_fs_hot) until the shifter is
 squared for it.
+
+Jitter bench on a free ring and on mid-swing delays
+---------------------------------------------------
+
+The first ``.noise`` of VCTRL ran with the chain's ring left free. Its
+operating point then holds the ring at the metastable point, where the small
+signal loop gain of the five stages peaks VCTRL's noise near 1 MHz. That gave
+1.83 mV rms from 10 Hz to 12.5 MHz at tt, against 0.30 mV with N1 held low
+(plain ngspice runs of the jitter bench's chain with the sign-off's header,
+extracted core). The jitter bench now parks the ring with N1 held low for
+every noise analysis, and takes the period and its slopes from replicas of the
+core on ideal rails.
+
+The first corner runs of the jitter bench split the period between rising and
+falling edges by their mid-swing delays. At fast and sf, both at 125 C, the
+ten delays added up to twice the period. There a stage's output can cross
+mid-swing before its input does (stage 1 by 0.9 ns at fast), so the search
+from the input's crossing found the next cycle's edge. Each edge now gets an
+equal share of the period. At tt that raises the ring's own part of the
+estimate from 62.6 ps to 78.6 ps, because the falling edges, whose NMOS is the
+noisier device, get a larger share than their mid-swing delays gave them.
