@@ -857,3 +857,24 @@ to about 30 MHz and settles over a few hundred nanoseconds. The sequencer
 counts that lone pulse. The model now has the pulse, the start and an
 exponential settling fitted to the block's cycles, and its wake delay lies
 within 0.2 us of the transistors' at every corner.
+
+Jitter bench on a free ring and on mid-swing delays
+---------------------------------------------------
+
+The first ``.noise`` of VCTRL ran with the chain's ring left free. Its
+operating point then holds the ring at the metastable point, where the small
+signal loop gain of the five stages peaks VCTRL's noise near 1 MHz. That gave
+1.83 mV rms from 10 Hz to 12.5 MHz at tt, against 0.30 mV with N1 held low
+(plain ngspice runs of the jitter bench's chain with the sign-off's header,
+extracted core). The jitter bench now parks the ring with N1 held low for
+every noise analysis, and takes the period and its slopes from replicas of the
+core on ideal rails.
+
+The first corner runs of the jitter bench split the period between rising and
+falling edges by their mid-swing delays. At fast and sf, both at 125 C, the
+ten delays added up to twice the period. There a stage's output can cross
+mid-swing before its input does (stage 1 by 0.9 ns at fast), so the search
+from the input's crossing found the next cycle's edge. Each edge now gets an
+equal share of the period. At tt that raises the ring's own part of the
+estimate from 62.6 ps to 78.6 ps, because the falling edges, whose NMOS is the
+noisier device, get a larger share than their mid-swing delays gave them.
