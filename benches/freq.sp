@@ -30,8 +30,9 @@ cnext clk_next 0 5f
 set num_threads=1
 save clk dvdd xanalog.xctat.vct xanalog.vreg xanalog.vthrm xanalog.vr xanalog.vps xanalog.vctrl vavdd#branch vdvdd#branch
 
-* VBN and the op-amp take about 2 us to settle once the ring runs; 2.4 us more holds 31 cycles down to 13 MHz
-tran 0.15n 4.4u
+* VBN and the op-amp take about 2 us to settle once the ring runs; 1.8 us more holds 31 cycles
+* down to 17 MHz, below the slowest sign-off point (20.8 MHz, sf at -40 C)
+tran 0.15n 3.8u
 let threshold = v(dvdd)[0] / 2
 let first = -1
 let last = -1

@@ -67,7 +67,160 @@ and C), sf (slow PMOS and fast NMOS, 125 °C, 3.0 V, 1.62 V) and fs (−40 °C,
 3.6 V, 1.98 V). The frequency rows add −40, 27 and 125 °C and AVDD 3.0 and
 3.6 V at each corner.
 
-@CHARACTERISTICS@
+Electrical characteristics
+--------------------------
+
+Each row of the specification, and the project's own rows below them, with
+the worst figure over the row's points. "Extracted core" means the analog
+leaves as transistors with the core extracted; "cells" means the sequencer
+as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 20 18
+
+   * - Row
+     - Condition
+     - Limit
+     - Figure (worst, where)
+     - Run and netlist
+   * - Frequency, typical
+     - tt, 27 °C, AVDD 3.3 V, DVDD 1.8 V
+     - 24.25 to 25.75 MHz
+     - 25.48 MHz, met
+     - freq, extracted core
+   * - Frequency over corners
+     - five corners, −40, 27, 125 °C, AVDD 3.0 and 3.6 V
+     - 22.5 to 27.5 MHz
+     - 20.78 MHz (sf, −40 °C) to 29.60 MHz (fast, 125 °C), 10 of 30 points outside, **missed**
+     - freq, extracted core
+   * - Frequency over mismatch
+     - tt, 16 fixed seeds at −40, 27, 125 °C
+     - 22.5 to 27.5 MHz
+     - 24.97 to 27.49 MHz, met
+     - freq, extracted core
+   * - Drift
+     - tt, −40 to 125 °C
+     - ±3 %
+     - 3.81 %, **missed**
+     - drift, extracted core
+   * - EN to READY
+     - every corner
+     - ≤ 10 us
+     - 7.13 us (slow), met
+     - chip, extracted core, sequencer in d_cosim
+   * - Gated edges after READY
+     - every corner, every gated cycle
+     - within ±10 % of 25 MHz
+     - 19.51 % (fast), 13.31 % (fs), **missed** at fast and fs
+     - chip, extracted core
+   * - Duty cycle at CLK
+     - every corner, into clkbuf_4 and 50 fF
+     - 45 to 55 %
+     - 3.42 % from 50 % (fast), met
+     - chip, extracted core
+   * - Active current, AVDD plus DVDD
+     - tt, CLK running
+     - ≤ 200 uA
+     - 69.4 uA, met
+     - power, extracted core, cells
+   * - Power-down current, AVDD plus DVDD
+     - 125 °C, every corner
+     - ≤ 2 uA
+     - 0.076 uA (fast), met
+     - power, extracted core, cells
+   * - Frequency over corners, tight (stretch)
+     - as frequency over corners
+     - 23.5 to 26.5 MHz
+     - 20.78 to 29.60 MHz, missed
+     - freq, extracted core
+   * - Period jitter, rms (stretch)
+     - every corner
+     - ≤ 50 ps
+     - @JITTER@
+     - jitter, extracted core, **an estimate from .noise**
+   * - Regulator phase margin
+     - every corner, real loads
+     - ≥ 45°
+     - 66.7° (sf), met
+     - regulator_loop, schematic leaves, extracted core
+   * - Ctat buffer phase margin
+     - every corner
+     - ≥ 45°
+     - 61.9° (fs), met
+     - ctat_loop, schematic leaves, extracted core
+   * - Op-amp phase margin
+     - every corner
+     - ≥ 45°
+     - 60.4° (fast), met
+     - opamp_loop, schematic leaves, extracted core
+   * - Model agreement
+     - every corner
+     - ≤ 1.5 %
+     - 0.066 % (slow), met
+     - model bench: model in Icarus against freq, extracted core
+   * - Sequencer bench
+     - logic
+     - 0 failures, ≥ 20 checks
+     - 0 failures in 157 checks, met
+     - sequencer bench, RTL and model in Icarus
+   * - Sequencer reset
+     - logic
+     - 0 unknown outputs
+     - 0, met
+     - sequencer bench, RTL in Icarus
+   * - Routing of the sequencer
+     - sky130hd, stock OpenROAD flow
+     - 0 violations
+     - 0, met
+     - flow, routed sequencer
+   * - Setup and hold slack
+     - slow and fast Liberty, 5 % derate, CLK_RAW at 30 ns
+     - ≥ 0 ns
+     - setup 24.19 ns (slow), hold 0.150 ns (fast), met
+     - flow, routed sequencer with its SPEF
+   * - VREG peak (project)
+     - every wake, every corner
+     - ≤ 1.95 V
+     - 1.518 V (fast), met
+     - chip, extracted core
+   * - CLK after reset in a high pulse (project)
+     - every corner
+     - ≤ 0.1 V
+     - 0.095 uV (fs), met
+     - chip, extracted core
+   * - VREG after reset in a high pulse (project)
+     - every corner
+     - ≤ 0.1 V
+     - 0.42 mV (sf), met
+     - chip, extracted core
+   * - Held VCTRL (project)
+     - tt
+     - ≤ 2 mV from the live value
+     - 0.05 mV, met
+     - frozen, extracted core
+   * - Uncompensated spread (project, stretch)
+     - VCTRL held at its tt value, −40 and 125 °C, each corner's AVDD
+     - 22.5 to 27.5 MHz
+     - 6.85 MHz (sf, −40 °C) to 54.27 MHz (fs, 125 °C)
+     - frozen, extracted core
+   * - Sigma over mean (project, stretch)
+     - tt, 27 °C, 16 seeds
+     - ≤ 1 %
+     - 1.66 %, missed
+     - freq, extracted core
+   * - Core start (project)
+     - every corner, core alone
+     - ≤ 2 us
+     - 1.26 us (slow), met
+     - core_start of ``signoff/rawtick_core.toml``, extracted core
+
+The frequency misses are at fast (27.9 to 29.6 MHz at every point), fs at
+−40 °C (28.2 MHz) and sf at −40 °C (20.8 MHz): the sensor cannot tell ss and
+ff from tt, and at sf and −40 °C VCTRL sits on the op-amp's floor. The gated
+edges carry the same error. ``signoff/pending`` lists each miss with its
+figure, and ``doc/design_notes.rst`` records three attempts at each binding
+one.
 
 Start-up and power-down
 -----------------------
@@ -92,7 +245,44 @@ READY and GATE_EN rise together on the 66th CLK_RAW rising edge after EN
 (two synchroniser stages, one hold stage and 63 Gray-code steps), and the
 gate opens in the following low phase, so the first CLK pulse is whole.
 
-@WAKE_TABLE@
+.. list-table:: Wake at each corner, in us
+   :header-rows: 1
+
+   * - Corner
+     - EN to VREG at 95 %
+     - Start timer
+     - Release to the running ring
+     - EN to READY
+   * - tt
+     - 1.09
+     - 1.68
+     - 1.04
+     - 6.25
+   * - slow
+     - 1.43
+     - 2.11
+     - 1.08
+     - 7.13
+   * - fast
+     - 0.87
+     - 1.48
+     - 1.26
+     - 5.76
+   * - sf
+     - 1.31
+     - 1.48
+     - 1.10
+     - 6.25
+   * - fs
+     - 0.95
+     - 2.03
+     - 1.02
+     - 6.25
+
+The first three columns are the model bench's block figures (the analog part
+woken by ANALOG_EN, extracted core). EN to READY is the wake_time row from
+the chip bench, the macro with the sequencer in d_cosim. The rest of the wake
+is the count of 66 edges.
 
 Power-down. When EN falls, READY and GATE_EN fall on the second CLK_RAW
 rising edge, the gate closes in the next low phase, and CLK stays low.
@@ -151,9 +341,105 @@ ANALOG_EN, and the analog part and the sequencer's cells off. It then runs
 the model in Icarus and compares it with the freq bench, a wake of the whole
 macro and a power-down of the whole macro at the same corner.
 
-@MODEL_TABLE@
+.. list-table:: Model against transistors at each corner's own temperature and supplies
+   :header-rows: 1
+
+   * - Corner
+     - Model CLK (MHz)
+     - Transistor CLK (MHz)
+     - Error (%)
+     - Model wake (us)
+     - Transistor wake (us)
+     - Model off current (nA)
+     - Transistor off current (nA)
+   * - tt
+     - 25.479
+     - 25.483
+     - 0.0145
+     - 6.15
+     - 6.25
+     - 0.73
+     - 0.74
+   * - slow
+     - 23.969
+     - 23.984
+     - 0.0655
+     - 7.31
+     - 7.13
+     - 0.53
+     - 0.54
+   * - fast
+     - 29.594
+     - 29.602
+     - 0.0277
+     - 5.70
+     - 5.76
+     - 68.60
+     - 72.45
+   * - sf
+     - 26.014
+     - 26.023
+     - 0.0352
+     - 6.02
+     - 6.13
+     - 15.43
+     - 15.54
+   * - fs
+     - 28.221
+     - 28.224
+     - 0.0081
+     - 6.17
+     - 6.25
+     - 1.07
+     - 1.09
+
+The transistor columns are the freq bench, a wake of the whole macro with
+the sequencer in d_cosim, and the whole macro off with the sequencer as
+cells, each run by the model bench at the same corner (extracted core). The
+model's frequency comes from the control block, which runs the op-amp, the
+core, the shifter and the gate on ideal rails at the chain block's operating
+point. Its wake is shorter than the transistors' at four corners, by up to
+0.11 us, because the fitted settling starts the ring at its overshoot
+frequency where the transistors' first cycles are slow. At slow the fitted
+settling is a rise, and the model's wake is 0.18 us longer.
 
 Not verified
 ------------
 
-@NOT_VERIFIED@
+The following have not been checked by any run, or only partly:
+
+* Only the core is drawn. The regulator, ctat, op-amp, shifter and gate are
+  simulated from their schematics, and there is no layout, abstract or
+  Liberty view of the whole macro.
+* Frequency over the corners, the gated edges after READY and the drift miss
+  their limits, as listed above. The mismatch run covers tt only.
+* Corners that cross process, supply and temperature beyond the five of the
+  sign-off were run only by ``scripts/crossings.sh``, outside CI. At fs,
+  125 °C, AVDD 3.6 V and DVDD 1.98 V the duty cycle is 6.63 % from 50 %,
+  outside its 5 % limit.
+* Every bench starts with AVDD and DVDD at their values. Supply ramps, supply
+  noise and the rejection of it, and VREF values other than 1.2 V were not
+  simulated. EN raised without a valid VREF was analysed only as the rule
+  above.
+* Period jitter is an estimate. ngspice has no periodic noise analysis and
+  its devices are silent in transient, so the bench integrates ``.noise`` of
+  VCTRL, VREG and the ring's bias node VBN, with the ring parked, from 1 kHz
+  to half the clock frequency, and converts it to period through slopes
+  measured on copies of the extracted ring core. The white noise of each
+  starving device is integrated over its tenth of the period. The two parts
+  add as a root sum of squares. Noise below 1 kHz is left out.
+* At the start of a wake VREG dips to −0.14 V for about 0.1 us (tt, the model
+  bench's transistor wake). No row bounds it, and its cause has not been
+  analysed.
+* While VCTRL is held at VREG, the op-amp's inverting input may exceed the
+  1.8 V devices' 1.95 V gate rating at −40 °C. That is a hand estimate that
+  no run has checked.
+* The sequencer's flow times it with the kit's slow Liberty at −40 °C and
+  1.60 V and its fast Liberty at −40 °C and 1.95 V, because no view reaches
+  125 °C, with one RC rule set for both. The flow's own LVS (``make lvs``)
+  fails as installed and was not run.
+* The real-number model's wake uses one exponential settling fitted over a
+  window of the block run. Its wake delay is within 0.2 us of the
+  transistors', and its first cycles after the ring starts are faster than
+  the transistors'.
+* Ageing, electromigration, IR drop, latch-up and ESD were not checked.

@@ -54,7 +54,7 @@ proc lines {outputs} {
 }
 
 # The freq bench itself at a corner and 27 C, the whole analog on the trim in place. A
-# stale trim can leave the ring near 13 MHz, so the transient runs 0.8 us longer than
+# stale trim can leave the ring near 13 MHz, so the transient runs 1.4 us longer than
 # the bench's for its 30 cycles to fit.
 proc analog {corner vdd dvdd} {
     global root folder headers
@@ -62,7 +62,7 @@ proc analog {corner vdd dvdd} {
     set lines [split [read $handle] \n]
     close $handle
     set body [string map [list \$ROOT $root] [join [lrange $lines 1 end] \n]]
-    if {![regsub -line {^tran 0.15n 4.4u$} $body {tran 0.15n 5.2u} body]} {
+    if {![regsub -line {^tran 0.15n 3.8u$} $body {tran 0.15n 5.2u} body]} {
         error "benches/freq.sp: no transient to lengthen"
     }
     set leaves [lmap leaf {rawtick_regulator rawtick_ctat rawtick_opamp rawtick_shifter rawtick_gate} {

@@ -82,7 +82,9 @@ Every figure below comes from the sign-off in CI (`signoff run
 signoff/rawtick.toml` in `.ci/run` on a clean clone), which simulates the
 core from its extracted layout (Magic, capacitance only) and the other
 leaves from their schematics, with the sequencer in d_cosim or as kit cells.
-Each row runs at each of the five corners (tt, slow, fast, sf, fs).
+Each row runs at each of the five corners (tt, slow, fast, sf, fs). The
+datasheet for an integrator, with the pins, timing rules, curves and what
+was not verified, is `doc/datasheet.rst`.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -106,8 +108,8 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | frozen_hold | ≤ 2 mV | 0.05 mV | tt | frozen | met |
 | frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.85 to 54.27 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
 | core_start (rawtick_core) | ≤ 2 us | 1.26 us | slow | core_start | met |
-| period_jitter (stretch) | ≤ 50 ps | not built | | | pending |
-| model_agreement | ≤ 1.5 % | not built | | | pending |
+| period_jitter (stretch) | ≤ 50 ps | @JITTER_README@ | jitter | missed, an estimate from .noise |
+| model_agreement | ≤ 1.5 % | 0.066 % | slow | model | met |
 | sequencer_bench | 0 failures | 0 | model, RTL | sequencer | met |
 | sequencer_checks | ≥ 20 checks | 157 | model, RTL | sequencer | met |
 | sequencer_reset | 0 unknown outputs | 0 | RTL in Icarus | sequencer | met |
@@ -115,22 +117,27 @@ Each row runs at each of the five corners (tt, slow, fast, sf, fs).
 | flow_setup_slack | ≥ 0 ns | 24.19 ns | slow | flow | met |
 | flow_hold_slack | ≥ 0 ns | 0.150 ns | fast | flow | met |
 
-The three sequencer rows are from `signoff sim signoff/rawtick.toml sequencer
---corner tt`, not yet from a CI run. The bench is logic only, so no corner
-bears on it.
-
-The three flow rows are not yet from a CI run. They come from `signoff sim
-signoff/rawtick.toml flow --corner tt`, which runs the sequencer through the
-stock OpenROAD flow and times the routed design at the slow and fast corners
-with a 5 % derate (`scripts/flow.sh`).
+The sequencer and flow rows have no corner: the sequencer bench runs the RTL
+around the real-number model in Icarus, and the flow bench runs the
+sequencer through the stock OpenROAD flow and times the routed design at the
+slow and fast corners with a 5 % derate (`scripts/flow.sh`). The model bench
+takes the model's parameters from block simulations at each corner, runs
+the model in Icarus, and compares its frequency with the freq bench at the
+same corner. Its wake is within 0.2 us of the transistors' and its off
+current within 6 % (tables in `doc/datasheet.rst`). The jitter figure is an
+estimate from `.noise` of the control path and the ring's starving devices,
+because ngspice has no periodic noise analysis.
 
 The drawn core passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS, and `signoff run signoff/rawtick_core.toml` ends in SIGNOFF PASS
 (3213 um², 314 fF of extracted wiring). The op-amp's Miller capacitor at
 a tenth of its width fails opamp_phase_margin, and M1's well joined to the
 ring's fails LVS. The sequencer's count one step short
-(`tests/faults/sequencer_count_short.patch`, READY on the 65th edge) gives
-10 failures of sequencer_bench in a patched copy, run outside CI. The wake
+(`tests/faults/sequencer_count_short.patch`, READY on the 65th edge) fails
+sequencer_bench, and two transposed digits of the op-amp's input resistor in
+the trim (`tests/faults/trim_input_digits.patch`) fail frequency_typical. In
+a patched copy, run outside CI with `signoff sim ... model`, that trim fault
+moves the model's frequency at tt from 25.48 to 23.36 MHz. The wake
 takes 5.8 to 7.1 us over the corners. With VCTRL held at its tt value the
 clock would run from 6.85 to 54.27 MHz over the corners (frozen
 bench), which is the spread the compensation removes.
@@ -171,7 +178,7 @@ The build needs ngspice 45 with d_cosim, xschem, Yosys, Verilator, Icarus
 Verilog (12 or later), tclsh with tcllib, GNU make and the SKY130 PDK under
 `$PDK_ROOT` (default `/opt/pdk`).
 The sequencer's flow needs OpenROAD and the OpenROAD flow scripts under
-`$FLOW_HOME`.
+`$FLOW_HOME`, and the datasheet's plots need Python with matplotlib.
 Sign-off needs the `signoff` command. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then every run ends in `SIGNOFF OPEN`
 with the open items of `signoff/pending`.
@@ -180,6 +187,7 @@ with the open items of `signoff/pending`.
 |---|---|
 | `make` | Netlists the xschem leaves, draws the core (`layout/rawtick_core.tcl` in Magic), builds the Verilator library for d_cosim and maps the sequencer to sky130_fd_sc_hd cells |
 | `make layout-png` | Draws `doc/rawtick_core_layout.png` from the core's GDS |
+| `make plots` | Draws the datasheet's plots from the last whole sign-off run in `build/signoff/rawtick` (needs matplotlib; `PLOT_PYTHON` names the Python that has it) |
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow` and prints its routing violations and worst slack |
 | `make sim` | Runs the chip bench at tt and prints its figures |
 | `make sequencer-bench` | Runs the sequencer bench around the model and the reset test in Icarus, and prints failures, checks and unknown outputs |
@@ -203,9 +211,9 @@ and its own wall time.
 | `spice/` | The analog level, the macro level, the sequencer's d_cosim wrapper and the picked trim |
 | `rtl/` | The sequencer in SystemVerilog, and the real-number model of the analog part |
 | `flow/` | The sequencer's OpenROAD flow configuration and constraints |
-| `benches/` | ngspice benches of the sign-off, the clock measurement they share, and the sequencer's testbenches |
+| `benches/` | ngspice benches of the sign-off, the clock measurement they share, the model bench and the sequencer's testbenches |
 | `layout/` | The core's Magic Tcl script |
-| `pick/`, `scripts/` | Block decks and scripts of the resistor pick, the ring candidates, the crossings and the layout plot |
+| `pick/`, `scripts/` | Block decks and scripts of the resistor pick, the ring candidates, the crossings, the flow and the plots |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the open items |
-| `doc/` | Design review and design notes |
+| `doc/` | Datasheet and its plots, design review and design notes |
 | `tests/` | Known-answer tests and their cases |
