@@ -64,6 +64,7 @@ rings: netlists
 test: all
 	tclsh tests/pick.test
 	tclsh tests/measure.test
+	tclsh tests/model.test
 
 clean:
 	rm -rf build runs/pick runs/sensor runs/rings

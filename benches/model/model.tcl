@@ -5,6 +5,7 @@
 
 set root [pwd]
 source [file join $root scripts pick.tcl]
+source [file join $root benches model fit.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($name)] || $::env($name) eq {}} {
@@ -86,37 +87,9 @@ proc freq_deck {} {
     return $path
 }
 
-# Lines "WORD NAME VALUE" that a run echoed, as a dict of NAME to VALUE; each name
-# wanted must be there once, as a finite number
-proc figures {output word names} {
-    set found [dict create]
-    foreach line [split $output \n] {
-        if {[lindex $line 0] eq $word && [llength $line] == 3} {
-            dict set found [lindex $line 1] [lindex $line 2]
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} { error "model: no '$word $name' was printed" }
-        set value [dict get $found $name]
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "model: '$word $name' is not a number: $value"
-        }
-    }
-    return $found
-}
-
-proc freq_figure {output} {
-    foreach line [split $output \n] {
-        if {[regexp {^freq_mhz = (\S+)$} $line -> value] && [string is double -strict $value]} {
-            return $value
-        }
-    }
-    error "model: the freq bench printed no freq_mhz"
-}
-
 # Chain at its operating point
 set outputs [pick::simulate [list [deck benches/model/chain.sp chain {}]] 1]
-set chain [figures [lindex $outputs 1] chain {vreg vthrm vr vps vctrl run}]
+set chain [model::figures [lindex $outputs 1] chain {vreg vthrm vr vps vctrl run}]
 if {[dict get $chain run] < 0.5 * [dict get $chain vreg]} { error "model: the start timer has not released at DC" }
 
 # Blocks and transistors at the chain's operating point
@@ -133,81 +106,18 @@ set outputs [pick::simulate $decks $jobs]
 set output [dict create]
 foreach {path text} $outputs { dict set output [file rootname [file tail $path]] $text }
 
-set control [figures [dict get $output control] control {frequency clk_delay vctrl}]
-set wake [figures [dict get $output wake] wake {vreg_rise timer vctrl_settle fall_1 rise_1 rise_2 rise_3 rise_4 current}]
-set off [figures [dict get $output off_blocks] off {analog logic}]
-set macro_off [figures [dict get $output off_macro] macro {off}]
-set macro_wake [figures [dict get $output wake_macro] macro {wake}]
-set transistor_frequency [freq_figure [dict get $output freq]]
-
-# The ring's start and settling after release. The running ring starts at the first
-# rise whose period is under twice the settled one; an earlier rise is a lone pulse.
-# Its frequency then settles as A + B exp(-t / SETTLE). The fit starts at the extreme
-# cycle that the last ones move away from (the peak of an overshoot, or the slowest
-# cycle of a rise), and takes SETTLE from a grid, with A and B by least squares.
-proc ring_start {rises frequency} {
-    for {set index 0} {$index < [llength $rises] - 1} {incr index} {
-        if {[lindex $rises $index+1] - [lindex $rises $index] < 2.0 / $frequency} { return $index }
-    }
-    error "model: the ring never ran at more than half its frequency after release"
-}
-
-proc mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
-}
-
-proc settle_fit {rises} {
-    set times {}
-    set frequencies {}
-    for {set index 0} {$index < [llength $rises] - 1} {incr index} {
-        set period [expr {[lindex $rises $index+1] - [lindex $rises $index]}]
-        lappend times [expr {([lindex $rises $index+1] + [lindex $rises $index]) / 2.0 - [lindex $rises 0]}]
-        lappend frequencies [expr {1.0 / $period}]
-    }
-    if {[llength $frequencies] < 14} { error "model: only [llength $frequencies] cycles after the start" }
-    set falling [expr {[mean [lrange $frequencies end-4 end]] < [mean [lrange $frequencies end-9 end-5]]}]
-    set extreme 0
-    for {set index 1} {$index < [llength $frequencies]} {incr index} {
-        set value [lindex $frequencies $index]
-        if {$falling ? $value > [lindex $frequencies $extreme] : $value < [lindex $frequencies $extreme]} {
-            set extreme $index
-        }
-    }
-    set times [lrange $times $extreme end]
-    set frequencies [lrange $frequencies $extreme end]
-    if {[llength $times] < 4} { error "model: only [llength $times] cycles to fit the frequency's settling" }
-
-    set best {}
-    for {set step 0} {$step <= 200} {incr step} {
-        set settle [expr {30e-9 * 10.0 ** ($step / 80.0)}]
-        set shapes [lmap time $times { expr {exp(-$time / $settle)} }]
-        set mean_shape [mean $shapes]
-        set mean_frequency [mean $frequencies]
-        set covariance 0.0
-        set variance 0.0
-        foreach shape $shapes frequency $frequencies {
-            set covariance [expr {$covariance + ($shape - $mean_shape) * ($frequency - $mean_frequency)}]
-            set variance [expr {$variance + ($shape - $mean_shape) ** 2}]
-        }
-        set scale [expr {$covariance / $variance}]
-        set final [expr {$mean_frequency - $scale * $mean_shape}]
-        set residual 0.0
-        foreach shape $shapes frequency $frequencies {
-            set residual [expr {$residual + ($frequency - $final - $scale * $shape) ** 2}]
-        }
-        if {$best eq {} || $residual < [lindex $best 0]} { set best [list $residual $settle $final $scale] }
-    }
-    lassign $best residual settle final scale
-    if {$settle > 9e-6} { error "model: no settling time constant under 9 us fits the cycles after the start" }
-    if {$final <= 0.0} { error "model: the settling fit gives no final frequency" }
-    list $settle [expr {($final + $scale) / $final}]
-}
+set control [model::figures [dict get $output control] control {frequency clk_delay vctrl}]
+set wake [model::figures [dict get $output wake] wake {vreg_rise timer vctrl_settle fall_1 rise_1 rise_2 rise_3 rise_4 current}]
+set off [model::figures [dict get $output off_blocks] off {analog logic}]
+set macro_off [model::figures [dict get $output off_macro] macro {off}]
+set macro_wake [model::figures [dict get $output wake_macro] macro {wake}]
+set transistor_frequency [model::freq_figure [dict get $output freq]]
 
 set rises {}
 for {set edge 1} {[dict exists $wake rise_$edge]} {incr edge} { lappend rises [dict get $wake rise_$edge] }
 set frequency [dict get $control frequency]
-set start_index [ring_start $rises $frequency]
-lassign [settle_fit [lrange $rises $start_index end]] settle start_ratio
+set start_index [model::ring_start $rises $frequency]
+lassign [model::settle_fit [lrange $rises $start_index end]] settle start_ratio
 set first_fall [expr {$start_index > 0 ? [dict get $wake fall_1] : [lindex $rises 0]}]
 
 set parameters [dict create \

@@ -191,7 +191,7 @@ with the open items of `signoff/pending`.
 | `make flow` | Runs the sequencer through the stock OpenROAD flow into `build/flow` and prints its routing violations and worst slack |
 | `make sim` | Runs the chip bench at tt and prints its figures |
 | `make sequencer-bench` | Runs the sequencer bench around the model and the reset test in Icarus, and prints failures, checks and unknown outputs |
-| `make test` | Runs the known-answer tests of the pick and of the clock measurements (what CI runs before sign-off) |
+| `make test` | Runs the known-answer tests of the pick, of the clock measurements and of the model bench's fit (what CI runs before sign-off) |
 | `make pick` | Extracts the core, runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
 | `make rings` | Runs the three candidate rings alone over the corners and writes `runs/rings.csv` |
 | `scripts/crossings.sh` | Runs the shortest benches at crossing corners outside CI and writes `runs/crossings.txt` |
