@@ -3,9 +3,10 @@ Rawtick 25 MHz clock macro
 
 Rawtick is an on-chip 25 MHz clock for SKY130 that needs no crystal and no
 trim. A five-stage current-starved ring runs from an internal 1.5 V rail, and
-an open-loop chain bends its control voltage over process and temperature, so
-that the clock stays within ±10 % over process, supply, mismatch and −40 to
-125 °C. The macro powers down to leakage. On EN it wakes, counts the ring's
+an open-loop chain bends its control voltage over process and temperature to
+hold the clock at 25 MHz. The target is ±10 % over process, supply, mismatch
+and −40 to 125 °C, and the table below shows the corners where it is not met
+yet. The macro powers down to leakage. On EN it wakes, counts the ring's
 cycles while the chain settles, and then opens a glitch-free gate onto CLK
 and raises READY. The compensation is the quasi-orthogonal PMOS threshold
 sensor of *Study and Implementation of a PVT Insensitive CMOS Oscillator*
@@ -54,7 +55,7 @@ Condition                       Range
 ==============================  ===================================================
 AVDD                            3.0 to 3.6 V
 DVDD                            1.62 to 1.98 V
-VREF                            1.2 V, from a source of up to 10 kΩ
+VREF                            1.2 V, through 10 kΩ in every bench
 Junction temperature            −40 to 125 °C
 CLK load                        one sky130_fd_sc_hd__clkbuf_4 and 50 fF
 READY load                      20 fF
@@ -137,8 +138,8 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
    * - Period jitter, rms (stretch)
      - every corner
      - ≤ 50 ps
-     - @JITTER@
-     - jitter, extracted core, **an estimate from .noise**
+     - 127.8 ps (sf), 64.9 to 127.8 ps over the corners, missed
+     - jitter, extracted core, **an estimate from .noise** (see Not verified)
    * - Regulator phase margin
      - every corner, real loads
      - ≥ 45°
@@ -148,7 +149,7 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
      - every corner
      - ≥ 45°
      - 61.9° (fs), met
-     - ctat_loop, schematic leaves, extracted core
+     - ctat_loop, schematic, with the sensor's devices as its load
    * - Op-amp phase margin
      - every corner
      - ≥ 45°
@@ -202,7 +203,7 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
    * - Uncompensated spread (project, stretch)
      - VCTRL held at its tt value, −40 and 125 °C, each corner's AVDD
      - 22.5 to 27.5 MHz
-     - 6.85 MHz (sf, −40 °C) to 54.27 MHz (fs, 125 °C)
+     - 6.85 MHz (sf, −40 °C) to 54.27 MHz (fs, 125 °C), missed, as expected without the chain
      - frozen, extracted core
    * - Sigma over mean (project, stretch)
      - tt, 27 °C, 16 seeds
@@ -432,12 +433,13 @@ The following have not been checked by any run, or only partly:
   bench's transistor wake). No row bounds it, and its cause has not been
   analysed.
 * While VCTRL is held at VREG, the op-amp's inverting input may exceed the
-  1.8 V devices' 1.95 V gate rating at −40 °C. That is a hand estimate that
-  no run has checked.
+  1.8 V devices' 1.95 V gate rating at −40 °C. That is an estimate from the
+  divider's values, and no run has checked it.
 * The sequencer's flow times it with the kit's slow Liberty at −40 °C and
   1.60 V and its fast Liberty at −40 °C and 1.95 V, because no view reaches
-  125 °C, with one RC rule set for both. The flow's own LVS (``make lvs``)
-  fails as installed and was not run.
+  125 °C, with one RC rule set for both. The flow stops before its own LVS
+  target (``make lvs``), which does not work with this installation, so the
+  routed sequencer has no LVS.
 * The real-number model's wake uses one exponential settling fitted over a
   window of the block run. Its wake delay is within 0.2 us of the
   transistors', and its first cycles after the ring starts are faster than

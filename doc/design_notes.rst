@@ -842,15 +842,16 @@ freq bench's running average is 0.0900 V. At −40 °C the ring moves about
 1 % per mV, and the 2 mV come from the ring's kicks on VCTRL, which the op-amp
 averages with an offset. The block split now runs the op-amp with the ring:
 the control block is the op-amp, core, shifter and gate on ideal VREG, VTHRM
-and VR from the chain block. The same run then gives 0.008 to 0.066 % over
-the five corners.
+and VR from the chain block. The sign-off run then gives 0.008 to 0.066 %
+over the five corners (model bench, extracted core).
 
 Model wake with a ring that stops below an overdrive
 ----------------------------------------------------
 
 The model first held the ring silent until VCTRL fell to a square-law
 overdrive fitted from two ring runs, and had no CLK_RAW edge before that. The
-wake block (the analog part woken by ANALOG_EN, tt) shows otherwise. One lone
+wake block (the analog part woken by ANALOG_EN, tt, the model bench in the
+sign-off run, extracted core) shows otherwise. One lone
 CLK_RAW pulse passes 2 ns after release, as RUN opens the shifter, and lasts
 about 1 us. The running ring starts about 1.04 us after release, overshoots
 to about 30 MHz and settles over a few hundred nanoseconds. The sequencer
@@ -876,5 +877,6 @@ ten delays added up to twice the period. There a stage's output can cross
 mid-swing before its input does (stage 1 by 0.9 ns at fast), so the search
 from the input's crossing found the next cycle's edge. Each edge now gets an
 equal share of the period. At tt that raises the ring's own part of the
-estimate from 62.6 ps to 78.6 ps, because the falling edges, whose NMOS is the
+estimate from 62.6 ps to 78.6 ps (``signoff sim`` jitter runs at tt before and
+after, extracted core), because the falling edges, whose NMOS is the
 noisier device, get a larger share than their mid-swing delays gave them.

@@ -7,7 +7,7 @@
 module rawtick_analog_model #(
     parameter real VREG_V              = 1.5,       // regulated rail, settled
     parameter real VCTRL_V             = 0.171,     // ring control voltage, settled
-    parameter real VREG_RISE_NS        = 1100.0,    // ENL to VREG at 95 %
+    parameter real VREG_RISE_NS        = 1100.0,    // ANALOG_EN (ENL here) to VREG at 95 %
     parameter real TIMER_NS            = 1700.0,    // VREG at 95 % to the start timer's release
     parameter real VCTRL_SETTLE_NS     = 270.0,     // time constant of VCTRL after release
     parameter real FIRST_RISE_NS       = 2.0,       // release to a lone CLK_RAW pulse as RUN opens the shifter
@@ -53,8 +53,7 @@ module rawtick_analog_model #(
 
     // Wake: VREG rises with one time constant, and the start timer holds VCTRL at VREG
     // and the shifter's CLK_RAW low. At release VCTRL falls to its value. The ring
-    // starts once the starving PMOS conduct, and its frequency then settles to its value
-    // with the bias leg.
+    // starts RING_START_NS later, and its frequency then settles to its value.
     function automatic real vreg_at(real now);
         if (!enl) return 0.0;
         return VREG_V * (1.0 - $exp(-(now - enl_rise) * $ln(20.0) / VREG_RISE_NS));

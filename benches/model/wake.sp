@@ -27,8 +27,8 @@ cnext clk_next 0 5f
 set num_threads=1
 save aen clk_raw dvdd xanalog.vreg xanalog.run xanalog.vctrl vavdd#branch vdvdd#branch
 
-* the slowest corner releases near 3.3 us, and its ring needs 1.3 us to start; 1 us more
-* covers most of the frequency's settling
+* the slowest corner, slow, releases near 3.6 us and its ring starts near 4.7 us; the
+* 0.9 us after that cover most of its settling
 tran 0.15n 5.6u
 let threshold = v(dvdd)[0] / 2
 meas tran enable when v(aen)=$&threshold rise=1

@@ -2,8 +2,8 @@
 
 Rawtick is a 25 MHz clock hard macro for SKY130. It needs no crystal and no
 trim: a current-starved ring oscillator runs from an internal 1.5 V rail, and
-an open-loop chain bends its control voltage over process and temperature so
-that the frequency stays put. The macro powers down to leakage and wakes to a
+an open-loop chain bends its control voltage over process and temperature to
+hold the frequency near 25 MHz. The macro powers down to leakage and wakes to a
 gated, glitch-free clock, so a microcontroller can duty-cycle its sensor
 polling. The compensation follows the quasi-orthogonal PMOS threshold sensor
 of *Study and Implementation of a PVT Insensitive CMOS Oscillator* (MSc
@@ -12,8 +12,8 @@ oscillator of its chapter 5.
 
 The core (ring, bias leg and sensor) is drawn in Magic, and every frequency
 row runs on its extracted netlist. The clock is centred at the typical
-corner, and every row of the specification runs at every corner. What is not
-met yet is listed in `signoff/pending`, among it the frequency over the
+corner, and every row of the specification runs at every corner it names.
+What is not met yet is listed in `signoff/pending`, among it the frequency over the
 process corners.
 
 ## How it works
@@ -45,11 +45,12 @@ switches on a 1.8 V rail both jump between two oscillation modes across
 25 MHz (lvt at every point, the 1.8 V rail at every 125 °C point), while
 the standard ring on 1.5 V stays in one mode everywhere.
 
-At wake, EN raises ANALOG_EN at once. The regulator brings VREG up, and the
-op-amp's start timer holds VCTRL at VREG, with the ring silent, for about
-2 us more while VTHRM and VPS come up (the timer's RC; the rise of VREG with
-the 4 pF Miller capacitor has not been measured on its own). The ring then starts slow and
-speeds up to its value, and the sequencer counts 64 CLK_RAW cycles before
+At wake, EN raises ANALOG_EN at once. The regulator brings VREG to 95 % in
+about 1.1 us, and the op-amp's start timer holds VCTRL at VREG, with the ring
+silent, for about 1.7 us more while VTHRM and VPS come up (tt, the model
+bench's wake block in the sign-off run, extracted core). At release one lone
+CLK_RAW pulse passes, the running ring starts about 1 us later, overshoots and
+settles to its value, and the sequencer counts 64 CLK_RAW cycles before
 READY and GATE_EN rise together. When EN falls, the gate closes in a low phase,
 and the analog is switched off only after CLK_RAW is low, by a latch in the
 shifter. The start timer is emptied whenever the analog is off, so every wake
@@ -82,8 +83,10 @@ Every figure below comes from the sign-off in CI (`signoff run
 signoff/rawtick.toml` in `.ci/run` on a clean clone), which simulates the
 core from its extracted layout (Magic, capacitance only) and the other
 leaves from their schematics, with the sequencer in d_cosim or as kit cells.
-Each row runs at each of the five corners (tt, slow, fast, sf, fs). The
-datasheet for an integrator, with the pins, timing rules, curves and what
+Each row runs at the five corners (tt, slow, fast, sf, fs) unless the
+specification names the typical corner alone, as for frequency_typical, drift
+and active_current; the logic rows have no corner. The ctat_loop bench runs
+the ctat block alone, from its schematic. The datasheet for an integrator, with the pins, timing rules, curves and what
 was not verified, is `doc/datasheet.rst`.
 
 | Row | Limit | Figure | Where | Bench | Status |
@@ -92,7 +95,7 @@ was not verified, is `doc/datasheet.rst`.
 | drift | ≤ 3 % | 3.81 % | tt | drift | missed |
 | frequency_corners | 22.5 to 27.5 MHz | 20.78 to 29.60 MHz | sf −40 °C, fast 125 °C | freq | missed at fast, fs −40 °C, sf −40 °C |
 | frequency_mismatch | 22.5 to 27.5 MHz | 24.97 to 27.49 MHz | tt −40 °C, sample 12 of 16 | freq | met |
-| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 20.78 to 29.60 MHz | as above | freq | missed at slow, fast, sf −40 °C, fs −40 °C |
+| frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 20.78 to 29.60 MHz | as above | freq | missed at slow 27 and 125 °C, fast, sf −40 °C, fs −40 °C |
 | frequency_sigma (stretch) | ≤ 1 % | 1.66 % | tt, 27 °C, 16 seeds | freq | missed |
 | wake_time | ≤ 10 us | 7.13 us | slow | chip | met |
 | wake_edges | ≤ 10 % | 19.51 % | fast | chip | missed at fast, fs |
@@ -106,9 +109,9 @@ was not verified, is `doc/datasheet.rst`.
 | ctat_buffer_phase_margin | ≥ 45° | 61.9° | fs | ctat_loop | met |
 | opamp_phase_margin | ≥ 45° | 60.4° | fast | opamp_loop | met |
 | frozen_hold | ≤ 2 mV | 0.05 mV | tt | frozen | met |
-| frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.85 to 54.27 MHz | sf −40 °C, fs 125 °C | frozen | the uncompensated spread |
+| frozen_spread (stretch) | 22.5 to 27.5 MHz | 6.85 to 54.27 MHz | sf −40 °C, fs 125 °C | frozen | missed, the uncompensated spread |
 | core_start (rawtick_core) | ≤ 2 us | 1.26 us | slow | core_start | met |
-| period_jitter (stretch) | ≤ 50 ps | @JITTER_README@ | jitter | missed, an estimate from .noise |
+| period_jitter (stretch) | ≤ 50 ps | 127.8 ps | sf | jitter | missed, an estimate from .noise |
 | model_agreement | ≤ 1.5 % | 0.066 % | slow | model | met |
 | sequencer_bench | 0 failures | 0 | model, RTL | sequencer | met |
 | sequencer_checks | ≥ 20 checks | 157 | model, RTL | sequencer | met |
@@ -137,7 +140,8 @@ ring's fails LVS. The sequencer's count one step short
 sequencer_bench, and two transposed digits of the op-amp's input resistor in
 the trim (`tests/faults/trim_input_digits.patch`) fail frequency_typical. In
 a patched copy, run outside CI with `signoff sim ... model`, that trim fault
-moves the model's frequency at tt from 25.48 to 23.36 MHz. The wake
+moves the model's frequency at tt from 25.48 to 23.36 MHz (extracted core); in the
+same run model_agreement misses at slow, 3.33 %. The wake
 takes 5.8 to 7.1 us over the corners. With VCTRL held at its tt value the
 clock would run from 6.85 to 54.27 MHz over the corners (frozen
 bench), which is the spread the compensation removes.
