@@ -122,10 +122,13 @@ Findings
      - The run list took 25 to 40 minutes on 8 cores.
      - minor
      - freq starts from the operating point with one ring node kicked and
-       measures 30 cycles, and the power bench steps at most 1 ns.
-     - CI wall time printed by .ci/run: 1670 s on 8 cores for a clean
-       clone, sign-off of the extracted core included, close to the
-       30 minute limit.
+       measures 30 cycles, ending 1.8 us after its 2 us settle, and the
+       power bench steps at most 1 ns. The frozen spread runs at −40 and
+       125 °C only. The model bench runs its block and transistor decks two
+       at a time.
+     - CI wall time printed by .ci/run on a clean clone, with the model,
+       jitter, sequencer and flow benches and the extracted core's
+       sign-off, under the 30 minute limit on 8 cores.
    * - S1
      - At a disable ANALOG_EN falls while CLK_RAW is high and the clamp's
        latch is shut. If the ring stops first, CLK_RAW never falls, the
