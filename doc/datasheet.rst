@@ -443,5 +443,6 @@ The following have not been checked by any run, or only partly:
 * The real-number model's wake uses one exponential settling fitted over a
   window of the block run. Its wake delay is within 0.2 us of the
   transistors', and its first cycles after the ring starts are faster than
-  the transistors'.
+  the transistors'. At fast and sf the block's ring gives one more slow
+  CLK_RAW edge before it runs, which the model leaves out.
 * Ageing, electromigration, IR drop, latch-up and ESD were not checked.

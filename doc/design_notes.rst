@@ -838,9 +838,9 @@ point (regulator, ctat, op-amp and sensor with the ring parked). At fs the
 model ran 1.66 % slow against the freq bench (27.76 against 28.22 MHz, one
 ``signoff sim ... model`` run at each corner, extracted core), over the
 1.5 % of model_agreement. The chain's DC VCTRL there is 0.0920 V, and the
-freq bench's running average is 0.0900 V. At −40 °C the ring moves about
-1 % per mV, and the 2 mV come from the ring's kicks on VCTRL, which the op-amp
-averages with an offset. The block split now runs the op-amp with the ring:
+freq bench's running average is 0.0900 V, and at −40 °C the ring moves
+about 1 % per mV. Only the running ring tells the two apart, so the block
+split now runs the op-amp with the ring:
 the control block is the op-amp, core, shifter and gate on ideal VREG, VTHRM
 and VR from the chain block. The sign-off run then gives 0.008 to 0.066 %
 over the five corners (model bench, extracted core).

@@ -1,24 +1,25 @@
 // Timed real-number model of the Rawtick analog part, and the macro it makes with the
 // sequencer's RTL. The parameters are figures of block simulations at one corner; the
-// model bench (benches/model/model.tcl) measures them and passes them in.
+// model bench (benches/model/model.tcl) measures them and passes them in. The defaults
+// are its tt figures, rounded, from the sign-off run (extracted core).
 
 `timescale 1ns / 1fs
 
 module rawtick_analog_model #(
-    parameter real VREG_V              = 1.5,       // regulated rail, settled
-    parameter real VCTRL_V             = 0.171,     // ring control voltage, settled
-    parameter real VREG_RISE_NS        = 1100.0,    // ANALOG_EN (ENL here) to VREG at 95 %
-    parameter real TIMER_NS            = 1700.0,    // VREG at 95 % to the start timer's release
-    parameter real VCTRL_SETTLE_NS     = 270.0,     // time constant of VCTRL after release
+    parameter real VREG_V              = 1.501,     // regulated rail, settled
+    parameter real VCTRL_V             = 0.1713,    // ring control voltage, settled
+    parameter real VREG_RISE_NS        = 1093.0,    // ANALOG_EN (ENL here) to VREG at 95 %
+    parameter real TIMER_NS            = 1681.0,    // VREG at 95 % to the start timer's release
+    parameter real VCTRL_SETTLE_NS     = 265.0,     // time constant of VCTRL after release
     parameter real FIRST_RISE_NS       = 2.0,       // release to a lone CLK_RAW pulse as RUN opens the shifter
-    parameter real FIRST_FALL_NS       = 700.0,     // release to the end of that pulse
-    parameter real RING_START_NS       = 1000.0,    // release to the first edge of the running ring
-    parameter real START_MHZ           = 30.0,      // frequency as the ring starts, from the settling fit
-    parameter real FREQUENCY_SETTLE_NS = 450.0,     // time constant of the frequency after the start
-    parameter real FREQUENCY_MHZ       = 25.0,      // CLK_RAW at VCTRL_V
-    parameter real CLK_DELAY_NS        = 0.3,       // CLK_RAW to CLK through the gate
-    parameter real ACTIVE_CURRENT_UA   = 66.0,      // AVDD plus DVDD while the analog runs
-    parameter real OFF_CURRENT_UA      = 0.001      // AVDD plus DVDD with the analog off
+    parameter real FIRST_FALL_NS       = 1021.0,    // release to the end of that pulse
+    parameter real RING_START_NS       = 1036.0,    // release to the first edge of the running ring
+    parameter real START_MHZ           = 34.98,     // frequency as the ring starts, from the settling fit
+    parameter real FREQUENCY_SETTLE_NS = 462.0,     // time constant of the frequency after the start
+    parameter real FREQUENCY_MHZ       = 25.479,    // CLK_RAW at VCTRL_V
+    parameter real CLK_DELAY_NS        = 0.25,      // CLK_RAW to CLK through the gate
+    parameter real ACTIVE_CURRENT_UA   = 63.1,      // AVDD plus DVDD while the analog runs
+    parameter real OFF_CURRENT_UA      = 0.00073    // AVDD plus DVDD with the analog off
 ) (
     input  logic analog_en,
     input  logic gate_en,
@@ -140,20 +141,20 @@ endmodule
 
 // The macro: sequencer RTL around the analog model
 module rawtick_model #(
-    parameter real VREG_V              = 1.5,
-    parameter real VCTRL_V             = 0.171,
-    parameter real VREG_RISE_NS        = 1100.0,
-    parameter real TIMER_NS            = 1700.0,
-    parameter real VCTRL_SETTLE_NS     = 270.0,
+    parameter real VREG_V              = 1.501,
+    parameter real VCTRL_V             = 0.1713,
+    parameter real VREG_RISE_NS        = 1093.0,
+    parameter real TIMER_NS            = 1681.0,
+    parameter real VCTRL_SETTLE_NS     = 265.0,
     parameter real FIRST_RISE_NS       = 2.0,
-    parameter real FIRST_FALL_NS       = 700.0,
-    parameter real RING_START_NS       = 1000.0,
-    parameter real START_MHZ           = 30.0,
-    parameter real FREQUENCY_SETTLE_NS = 450.0,
-    parameter real FREQUENCY_MHZ       = 25.0,
-    parameter real CLK_DELAY_NS        = 0.3,
-    parameter real ACTIVE_CURRENT_UA   = 66.0,
-    parameter real OFF_CURRENT_UA      = 0.001
+    parameter real FIRST_FALL_NS       = 1021.0,
+    parameter real RING_START_NS       = 1036.0,
+    parameter real START_MHZ           = 34.98,
+    parameter real FREQUENCY_SETTLE_NS = 462.0,
+    parameter real FREQUENCY_MHZ       = 25.479,
+    parameter real CLK_DELAY_NS        = 0.25,
+    parameter real ACTIVE_CURRENT_UA   = 63.1,
+    parameter real OFF_CURRENT_UA      = 0.00073
 ) (
     input  logic en,
     input  logic rst_n,

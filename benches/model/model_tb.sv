@@ -3,20 +3,20 @@
 `timescale 1ns / 1fs
 
 module model_bench #(
-    parameter real VREG_V              = 1.5,
-    parameter real VCTRL_V             = 0.171,
-    parameter real VREG_RISE_NS        = 1100.0,
-    parameter real TIMER_NS            = 1700.0,
-    parameter real VCTRL_SETTLE_NS     = 270.0,
+    parameter real VREG_V              = 1.501,
+    parameter real VCTRL_V             = 0.1713,
+    parameter real VREG_RISE_NS        = 1093.0,
+    parameter real TIMER_NS            = 1681.0,
+    parameter real VCTRL_SETTLE_NS     = 265.0,
     parameter real FIRST_RISE_NS       = 2.0,
-    parameter real FIRST_FALL_NS       = 700.0,
-    parameter real RING_START_NS       = 1000.0,
-    parameter real START_MHZ           = 30.0,
-    parameter real FREQUENCY_SETTLE_NS = 450.0,
-    parameter real FREQUENCY_MHZ       = 25.0,
-    parameter real CLK_DELAY_NS        = 0.3,
-    parameter real ACTIVE_CURRENT_UA   = 66.0,
-    parameter real OFF_CURRENT_UA      = 0.001
+    parameter real FIRST_FALL_NS       = 1021.0,
+    parameter real RING_START_NS       = 1036.0,
+    parameter real START_MHZ           = 34.98,
+    parameter real FREQUENCY_SETTLE_NS = 462.0,
+    parameter real FREQUENCY_MHZ       = 25.479,
+    parameter real CLK_DELAY_NS        = 0.25,
+    parameter real ACTIVE_CURRENT_UA   = 63.1,
+    parameter real OFF_CURRENT_UA      = 0.00073
 );
 
     logic en;
