@@ -43,6 +43,9 @@ namespace eval pick {
     # sit at least 0.1 V under VREG; a point that breaks either anywhere is left out.
     variable vthrm_ceiling 2.7
     variable vps_headroom 0.1
+
+    # An op-amp whose inputs reach above VREG sets its own VPS ceiling here, in V
+    variable vps_limit {}
 }
 
 # res_high_po as the kit's model draws it (models_resistors.spice, parameters_res_nom.spice):
@@ -257,6 +260,52 @@ proc pick::replace_rings {rows rings} {
     return $result
 }
 
+# Sensor table of one sizing: sensor,corner,temp,vps_<vthrm>... Returns a dict from
+# {corner temp} to {vthrm-list vps-list}.
+proc pick::read_sensors {path sensor} {
+    set lines [table_lines $path read_sensors]
+    set header [split [lindex $lines 0] ,]
+    if {[lrange $header 0 2] ne {sensor corner temp}} {
+        error "read_sensors: $path: unexpected header [lrange $header 0 2]"
+    }
+    set sweep {}
+    foreach column [lrange $header 3 end] {
+        if {![regexp {^vps_([0-9.]+)$} $column -> vthrm]} { error "read_sensors: $path: bad column $column" }
+        lappend sweep $vthrm
+    }
+    if {[llength $sweep] < 2} { error "read_sensors: $path: no sensor sweep" }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $header]} {
+            error "read_sensors: $path: row has [llength $cells] cells, header [llength $header]: $line"
+        }
+        lassign $cells name corner temp
+        if {$name ne $sensor} continue
+        if {![is_name $corner]} { error "read_sensors: $path: not a corner name: $corner" }
+        foreach cell [lrange $cells 2 end] {
+            if {![string is double -strict $cell]} { error "read_sensors: $path: not a number: $cell" }
+        }
+        set key [list $corner [expr {double($temp)}]]
+        if {[dict exists $result $key]} { error "read_sensors: $path: $sensor $corner at $temp C twice" }
+        dict set result $key [list $sweep [lrange $cells 3 end]]
+    }
+    if {$result eq {}} { error "read_sensors: $path: no rows for sensor $sensor" }
+    return $result
+}
+
+# The pick's rows with another sensor's transfer in place of the core's own
+proc pick::replace_sensor {rows sensors} {
+    set result {}
+    foreach row $rows {
+        set key [list [dict get $row corner] [expr {double([dict get $row temp])}]]
+        if {![dict exists $sensors $key]} { error "replace_sensor: no sensor run for $key" }
+        lassign [dict get $sensors $key] sweep values
+        lappend result [dict replace $row vthrm $sweep vps $values]
+    }
+    return $result
+}
+
 # Chain from the pnp to VCTRL.
 #   VR = thermal * VEB + offset (the buffer holds the tap)
 #   VTHRM = VR + Rtap (VR / (Rfb + Rgnd) + (VR - VPS) / Rin)
@@ -302,11 +351,13 @@ proc pick::errors {rows thermal offset gain} {
     variable vreg
     variable vthrm_ceiling
     variable vps_headroom
+    variable vps_limit
+    set ceiling [expr {$vps_limit ne {} ? $vps_limit : $vreg - $vps_headroom}]
     set result {}
     foreach row $rows {
         if {[catch {chain $row $thermal $offset $gain} voltages]} { return {} }
         lassign $voltages vthrm vps vctrl
-        if {$vthrm > $vthrm_ceiling || $vps > $vreg - $vps_headroom} { return {} }
+        if {$vthrm > $vthrm_ceiling || $vps > $ceiling} { return {} }
         lappend result [error_pct $row $vctrl]
     }
     return $result
@@ -334,8 +385,8 @@ proc pick::score {rows errors} {
     set spread [expr {abs([lindex [worst $errors] 1])}]
     set typical_term [expr {max(abs($reference) / $typical_bar, $drift / $drift_bar)}]
     if {$typical_term > $typical_margin} {
-        set missed [expr {abs($reference) / $typical_bar > $typical_margin ? 10.0 : 0.0}]
-        return [expr {10.0 + $missed + $drift / $drift_bar}]
+        if {abs($reference) / $typical_bar > $typical_margin} { return [expr {20.0 + abs($reference) / $typical_bar}] }
+        return [expr {10.0 + $drift / $drift_bar}]
     }
     return [expr {max($spread / $corner_bar, $typical_term)}]
 }
@@ -386,6 +437,59 @@ proc pick::grid {rows thermals offsets gains} {
     return $points
 }
 
+# The offset that puts the tt 27 C row on the target for one thermal gain and G, by secant,
+# or {} where the chain leaves the sensor table on the way
+proc pick::null_offset {rows thermal gain} {
+    variable offset_range
+    set row {}
+    foreach candidate $rows {
+        if {[dict get $candidate corner] eq "tt" && abs([dict get $candidate temp] - 27) < 0.01} { set row $candidate }
+    }
+    if {$row eq {}} { error "null_offset: no tt 27 C row" }
+    lassign $offset_range low high
+
+    # start where VR sits in the middle of the sensor table
+    set middle [expr {([lindex [dict get $row vthrm] 0] + [lindex [dict get $row vthrm] end]) / 2.0}]
+    set start [expr {$middle - $thermal * [dict get $row veb]}]
+    set previous [list [expr {$start - 0.05}]]
+    set current [list [expr {$start + 0.05}]]
+    foreach point {previous current} {
+        set offset [lindex [set $point] 0]
+        if {[catch {error_pct $row [predict $row $thermal $offset $gain]} error]} { return {} }
+        lappend $point $error
+    }
+    for {set pass 0} {$pass < 8} {incr pass} {
+        lassign $previous o0 e0
+        lassign $current o1 e1
+        if {abs($e1) < 0.01} break
+        if {$e1 == $e0} { return {} }
+        set offset [expr {$o1 - $e1 * ($o1 - $o0) / ($e1 - $e0)}]
+        if {$offset < $low - 1.0 || $offset > $high + 1.0} { return {} }
+        if {[catch {error_pct $row [predict $row $thermal $offset $gain]} error]} { return {} }
+        set previous $current
+        set current [list $offset $error]
+    }
+    set offset [lindex $current 0]
+    expr {$offset >= $low && $offset <= $high ? $offset : {}}
+}
+
+# Points a few millivolts of offset either side of each thermal gain and G's tt null. A ring
+# of 0.8 %/mV crosses the tt band in less than one step of the coarse offset grid, which
+# then finds no point that keeps the tt rows.
+proc pick::nulled_grid {rows thermals gains} {
+    variable offset_range
+    set points {}
+    foreach gain $gains {
+        foreach thermal $thermals {
+            set centre [null_offset $rows $thermal $gain]
+            if {$centre eq {}} continue
+            set offsets [steps [expr {$centre - 0.024}] [expr {$centre + 0.024}] 0.004 [lrange $offset_range 0 1]]
+            lappend points {*}[grid $rows [list $thermal] $offsets [list $gain]]
+        }
+    }
+    return $points
+}
+
 # Values from first to last in steps, inside the range {low high}
 proc pick::steps {first last step range} {
     lassign $range low high
@@ -425,6 +529,7 @@ proc pick::sweep {rows} {
             set sizes $finer
         }
         set points [grid $rows {*}$axes]
+        if {$level == 0} { lappend points {*}[nulled_grid $rows [lindex $axes 0] [lindex $axes 2]] }
         if {$points eq {}} { error "sweep: no point of the grid stays inside the sensor table and the chain's headroom" }
         set best [choose $points]
     }

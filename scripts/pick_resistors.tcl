@@ -1,20 +1,23 @@
 #!/usr/bin/env tclsh
 # Picks the chain's resistor lengths from runs/pick.csv
 # usage: tclsh scripts/pick_resistors.tcl ?--table PATH? ?--bench PATH? ?--include PATH? ?--vreg VOLTS?
-#                                         ?--ring PATH --candidate NAME?
-# With --ring, the candidate's rows of that table stand in for the pick's own ring runs,
-# and no include is written.
+#                                         ?--ring PATH --candidate NAME? ?--sensors PATH --sensor NAME?
+#                                         ?--vps-limit VOLTS?
+# With --ring or --sensors, the candidate's rows stand in for the pick's own runs, and no
+# include is written.
 
 source [file join [file dirname [info script]] pick.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set options [dict create --table [file join $root runs pick.csv] \
     --include [file join $root spice rawtick_trim.spice] --bench [file join $root runs pick_bench.csv] \
-    --ring {} --candidate {}]
+    --ring {} --candidate {} --sensors {} --sensor {}]
 set bad [expr {[llength $argv] % 2}]
 foreach {option value} $argv {
     if {$option eq "--vreg"} {
         set pick::vreg $value
+    } elseif {$option eq "--vps-limit" && [string is double -strict $value]} {
+        set pick::vps_limit $value
     } elseif {[dict exists $options $option]} {
         dict set options $option $value
     } else {
@@ -23,8 +26,10 @@ foreach {option value} $argv {
 }
 set ring [dict get $options --ring]
 set candidate [dict get $options --candidate]
-if {$bad || ($ring eq {}) != ($candidate eq {})} {
-    puts stderr "usage: pick_resistors.tcl ?--table PATH? ?--bench PATH? ?--include PATH? ?--vreg VOLTS? ?--ring PATH --candidate NAME?"
+set sensors [dict get $options --sensors]
+set sensor [dict get $options --sensor]
+if {$bad || ($ring eq {}) != ($candidate eq {}) || ($sensors eq {}) != ($sensor eq {})} {
+    puts stderr "usage: pick_resistors.tcl ?--table PATH? ?--bench PATH? ?--include PATH? ?--vreg VOLTS? ?--ring PATH --candidate NAME? ?--sensors PATH --sensor NAME? ?--vps-limit VOLTS?"
     exit 2
 }
 
@@ -40,6 +45,11 @@ if {$ring ne {}} {
     set rows [pick::replace_rings $rows [pick::read_rings $ring $candidate]]
     puts "ring runs of $candidate from $ring, [llength $rows] points"
 }
+if {$sensors ne {}} {
+    set rows [pick::replace_sensor $rows [pick::read_sensors $sensors $sensor]]
+    puts "sensor $sensor from $sensors"
+}
+if {$pick::vps_limit ne {}} { puts "VPS limit $pick::vps_limit V" }
 lassign [pick::sweep $rows] thermal offset gain score
 set lengths [pick::lengths $thermal $offset $gain]
 
@@ -54,7 +64,7 @@ foreach row $rows {
         [pick::error_pct $row $vctrl]]
 }
 dict for {name value} $lengths { puts "  $name = $value" }
-if {$ring eq {}} {
+if {$ring eq {} && $sensors eq {}} {
     pick::write_include [dict get $options --include] $lengths
     puts "wrote [dict get $options --include]"
 }

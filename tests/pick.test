@@ -216,6 +216,72 @@ test rings-script {the script scores a ring table and writes no include} -body {
         [llength [regexp -all -inline -line {error [-+][0-9.]+ %$} $output]] [file exists $include]
 } -result {1 5 0}
 
+# a sensitive ring whose tt point falls between the coarse offsets
+proc shifted_rows {} {
+    lmap row [pick::read_table [file join $::here cases pick_known.csv]] {
+        dict set row sensitivity 5.0
+        dict set row vctrl25 [expr {[dict get $row vctrl25] + 0.0123}]
+    }
+}
+test null-offset {the offset that puts tt 27 C on target} -body {
+    near [pick::null_offset [shifted_rows] 2.0 1.5] 1.0123 1e-6
+} -result 1
+test sweep-sensitive {a 5 %/mV ring still gets its tt point and its corners} -body {
+    lassign [pick::sweep [shifted_rows]] thermal offset gain score
+    list [near $offset 1.0123 0.0006] [expr {$score < 0.2}]
+} -result {1 1}
+test score-typical-missed {a tt 27 C miss ranks behind a drift miss, and by its size} -body {
+    set small [pick::score [points {tt -40} {tt 27} {tt 125}] {3.0 3.0 3.0}]
+    set large [pick::score [points {tt -40} {tt 27} {tt 125}] {6.0 6.0 6.0}]
+    set drift [pick::score [points {tt -40} {tt 27} {tt 125}] {5.0 0.0 0.0}]
+    list [near $small 21.0 1e-9] [expr {$large > $small}] [expr {$drift < $small}]
+} -result {1 1 1}
+
+# sensor tables from the candidate runs
+test sensors-known {a sensor's transfer replaces the core's own, 0.1 V lower in VPS} -body {
+    set rows [pick::read_table [file join $here cases pick_known.csv]]
+    set lower [pick::replace_sensor $rows [pick::read_sensors [file join $here cases sensors_known.csv] low]]
+    lmap row $rows other $lower {
+        near [expr {[lindex [pick::chain $row 2.0 1.0 1.5] 1] - [lindex [pick::chain $other 2.0 1.0 1.5] 1]}] 0.1 1e-9
+    }
+} -result {1 1 1 1 1}
+test sensors-missing-point {a pick row without its sensor run fails} -body {
+    set rows [pick::read_table [file join $here cases pick_known.csv]]
+    pick::replace_sensor $rows [pick::read_sensors [file join $here cases sensors_known.csv] short]
+} -returnCodes error -match glob -result {*no sensor run for tt -40.0*}
+test sensors-unknown {a sensor without rows fails} -body {
+    pick::read_sensors [file join $here cases sensors_known.csv] s1w
+} -returnCodes error -match glob -result {*no rows for sensor s1w*}
+test sensors-garbled {a word in a sensor cell fails} -body {
+    pick::read_sensors [file join $here cases sensors_garbled.csv] low
+} -returnCodes error -match glob -result {*not a number*}
+test sensors-missing {a missing sensor table fails} -body {
+    pick::read_sensors [file join $here cases no_such_sensors.csv] low
+} -returnCodes error -match glob -result {*cannot read*}
+test vps-limit {a VPS limit under every row leaves no point, one above every row leaves the pick} -body {
+    set rows [pick::read_table [file join $here cases pick_known.csv]]
+    set pick::vps_limit 0.5
+    set low [catch {pick::sweep $rows} message]
+    set pick::vps_limit 10.0
+    lassign [pick::sweep $rows] thermal offset gain worst
+    set pick::vps_limit {}
+    list $low [string match "*no point of the grid*" $message] [expr {$worst < 0.005}]
+} -result {1 1 1}
+test sensors-script {the script scores a sensor table under a VPS limit and writes no include} -body {
+    set include [file join [tcltest::temporaryDirectory] trim_from_sensors.spice]
+    file delete $include
+    set output [exec tclsh [file join $here .. scripts pick_resistors.tcl] \
+        --table [file join $here cases pick_known.csv] --include $include \
+        --bench [file join $here cases pick_bench_script.csv] \
+        --sensors [file join $here cases sensors_known.csv] --sensor low --vps-limit 9.0]
+    list [regexp {sensor low from} $output] [regexp {VPS limit 9.0 V} $output] \
+        [llength [regexp -all -inline -line {error [-+][0-9.]+ %$} $output]] [file exists $include]
+} -result {1 1 5 0}
+test sensors-script-limit {a VPS limit that is no number fails} -body {
+    exec tclsh [file join $here .. scripts pick_resistors.tcl] --table [file join $here cases pick_known.csv] \
+        --vps-limit high
+} -returnCodes error -match glob -result {*usage*}
+
 # trim parameters and the chain term from the freq bench
 test parameters-roundtrip {parameters invert lengths} -body {
     set saved [list $pick::divider_total $pick::string_total $pick::opamp_input $pick::vreg]
