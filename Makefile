@@ -57,12 +57,13 @@ sensor: netlists
 	tclsh scripts/sensor_corner.tcl sf -40 > runs/sensor_sf_-40.csv.new
 	mv runs/sensor_sf_-40.csv.new runs/sensor_sf_-40.csv
 
-# candidate rings alone at every corner and at -40, 27 and 125 C, recorded
+# candidate rings and sensors over the corners, the split by device group and every pair scored by the pick, recorded
 rings: netlists
 	tclsh scripts/ring_candidates.tcl
 
 test: all
 	tclsh tests/pick.test
+	tclsh tests/rings.test
 	tclsh tests/measure.test
 	tclsh tests/model.test
 

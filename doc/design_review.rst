@@ -6,7 +6,10 @@ were given only the requirements and the plan. Each finding below came with a
 failing case worked through by hand. The table keeps the case, its severity,
 what the design does about it and the test or run that covers it. A second
 review of the plan added cases S1 to S3, and a review of the first circuit
-as run at every corner added C1, C2 and H1 to H5. Runs named ``signoff sim``
+as run at every corner added C1, C2 and H1 to H5. A review of the drawn core
+and the model then added D1 to D10, and a review of the revised ring plan
+added E1 to E5 and F1 to F3 (D5, D6, D8 to D10 and F3 are left to later
+work and have no row here). Runs named ``signoff sim``
 are from the schematic; ``signoff run`` is the whole sign-off in CI.
 
 Findings
@@ -223,6 +226,135 @@ Findings
      - Duty is read at sf and fs at 125 C in the crossing runs: 0.84 % at
        sf, 6.63 % at fs, which misses and is listed.
      - duty_cycle; crossing runs in the design notes; signoff/pending.
+   * - D1
+     - The fast corner runs at 27.9 to 29.6 MHz at every temperature (CI,
+       extracted core). The ring needs about 24 mV of VCTRL either way at
+       ss and ff, half for its switches and half for its starving path,
+       while the starving PMOS that the sensor copies moves under 8 mV
+       (review run, schematic ring alone).
+     - serious
+     - Candidate rings are now chosen together with a sensor sizing, by
+       measurement. ``make rings`` runs each candidate alone at the five
+       corners and at -40, 27 and 125 C, splits each corner shift by
+       device group (NMOS switches, PMOS switches, starving or bias PMOS,
+       NMOS diode and starving NMOS) through renamed model copies, runs
+       the sensor deck for each sensor sizing and scores every ring and
+       sensor pair with the pick's sweep. No pair is kept yet. The best,
+       fall50 with sensor s1w, predicts 2.13 % with one corner gain, but
+       the chain as built sets VCTRL's level and corner gain together and
+       cannot give it that fit. The drawn core is unchanged, and
+       frequency_corners stays open.
+     - Split, sensor and pair tables of ``make rings`` in the design notes
+       (Ring and sensor chosen together); frequency_corners (open, in
+       signoff/pending).
+   * - D2
+     - sf at -40 C needs a VCTRL under the op-amp's floor and runs at
+       20.8 MHz (CI, extracted core). Slow at -40 C also sits on the floor
+       after release (review run).
+     - serious
+     - VCTRL of at least 100 mV at every corner at -40 C is a keep
+       criterion for the candidates, read on the schematic ring with an
+       estimated 4 fF of wiring on each ring node.
+     - Candidate tables of ``make rings``; frequency_corners at sf and
+       slow, -40 C (open).
+   * - D3
+     - Drift at tt rose from 2.55 % (CI, schematic core) to 3.81 % (CI,
+       extracted core), and the row, met before, is now in the pending list.
+     - serious
+     - Not fixed yet. The pick will put the tt rows first on the extracted
+       core once the kept pair is drawn.
+     - drift (in signoff/pending).
+   * - D4
+     - At fs, 125 C, AVDD 3.6 V and DVDD 1.98 V the duty error is 6.63 %
+       (crossing run, extracted core), inside the operating range, while
+       the README showed duty_cycle as met.
+     - serious
+     - Not fixed yet. The case is listed as duty_crossing_fs_hot in
+       signoff/pending, and the README's results table now shows the
+       miss. When the pair is drawn, the kept ring is divided by two or
+       the shifter is squared.
+     - duty_cycle; the crossing run (``scripts/crossings.sh``).
+   * - D7
+     - The pending row netlist_label was put down to the tool, but a row is
+       labelled schematic whenever its bench holds leaves with no layout
+       (the regulator, ctat, op-amp, shifter and gate).
+     - minor
+     - The row was removed from signoff/pending. The README and the
+       datasheet name the leaves that run extracted (only rawtick_core).
+     - signoff/pending.
+   * - E1
+     - A ring that starves only its rising edge ends each starved edge at
+       the next NMOS switch's turn-on level, an NMOS threshold that the
+       sensor never sees. In std15 that level moves by -6 to -9 % at sf
+       and +5 to +10 % at fs (first version of ``make rings``,
+       schematic), beyond a 4 % unsensed share.
+     - serious
+     - As D1. The split moves the NMOS and PMOS switches apart. std15's
+       NMOS switches move against the rest at sf (+7 to +16 mV), while
+       fall50's NMOS devices give under 5 mV at every corner.
+     - As D1.
+   * - E2
+     - An inverting stage fed from VPS through a resistor gives VPS a
+       negative sign, which starves a slow corner further, and loads VPS,
+       a weak-inversion node, with microamperes.
+     - serious
+     - Not built yet. The op-amp keeps VPS on a gate, and its NMOS-input
+       folded-cascode first stage is planned with the kept pair.
+     - opamp_phase_margin and frequency_corners, once built.
+   * - E3
+     - With both edges starved, the PMOS stack at sf and -40 C needs about
+       1.5 to 1.6 V on a 1.5 V rail (review estimate), and longer switches
+       add about 80 mV.
+     - serious
+     - Saturation of each starving device at ss and sf, -40 C is a keep
+       criterion. The candidate tables give VDS against VDSAT of stage 1's
+       starving device at the moment its output crosses mid-rail on the
+       edge it starves.
+     - Candidate tables of ``make rings``.
+   * - E4
+     - A divide-by-two after the shifter stops high at a disable or a reset
+       during a high pulse. The gate's latch then never reopens and CLK
+       stays at DVDD through power-down. Benches with no logic would
+       measure 50 MHz.
+     - serious
+     - Not built yet. The divider rules are kept for the drawing of the
+       kept pair (a transistor flop in the gate leaf, held clear while off
+       and resting low, with the analog enable released only while both
+       clocks are low).
+     - reset_clk_low, wake_edges and the sequencer bench, once built.
+   * - E5
+     - A ring set by its starving current has about twice the present
+       ring's sensitivity, 0.75 to 1 %/mV by the review's estimate. The
+       present chain mismatch would then give a sigma of 2.9 to 3.9 % and
+       fail frequency_mismatch, which holds by 0.01 MHz (CI, extracted
+       core).
+     - serious
+     - The ring's sensitivity and a 16-seed mismatch run of each ring and
+       sensor at tt, -40 C are part of the candidate scoring. The rest of
+       the chain is taken from the mismatch budget in the design notes,
+       which is an estimate.
+     - Pair table of ``make rings``; frequency_mismatch and
+       frequency_sigma.
+   * - F1
+     - Against the falling-edge ring's need, the sensor with M1 at L 10 um
+       gives 0.21 to 0.53 of the threshold shift at sf and almost none at
+       ss and ff. One corner gain then leaves 23.9 % at sf, -40 C (review
+       runs, schematic).
+     - serious
+     - As D1. Each sensor sizing is scored against each candidate ring.
+     - As D1.
+   * - F2
+     - The first falling-edge ring leaves its starving NMOS in triode (VDS
+       0.05 to 0.10 V against VDSAT 0.08 to 0.13 V) and its ring nodes at
+       27 to 40 % duty. With PMOS switches of L 2 um it tops out near
+       40 MHz, under the 50 MHz that a divide-by-two needs (review run,
+       schematic).
+     - serious
+     - The starving NMOS of the falling-edge ring is short and wide
+       (W 24 um, L 2 um in 4 fingers, 4:1 against a one-finger diode) and
+       saturated at the end of its starved edge in the candidate runs. The
+       divide-by-two takes out the duty of its ring nodes.
+     - Candidate tables of ``make rings``.
 
 The raised rail was reviewed before any of it was built, by a reviewer
 given only the requirements and the plan. Its findings R18-1 to R18-8 were
@@ -233,6 +365,12 @@ gates (minor), the shifter's squaring at 1.8 V (minor) and the text no
 longer matching the rail (minor). The std18 ring runs then showed the mode
 jump at every 125 C point that R18-4 foresaw, and the rail stayed at 1.5 V,
 so none of R18-1 to R18-8 applies to the built design.
+
+Rows D1 to F2 describe the design while the candidate rings and sensor
+sizings are measured. The candidate runs of ``make rings`` use the
+schematic ring with an estimated 4 fF of wiring on each ring node, and
+figures marked review run come from the reviews' own short runs. The drawn
+core and its trim stay as they are until the kept pair is drawn.
 
 Sensor transfer at sf and -40 C
 -------------------------------

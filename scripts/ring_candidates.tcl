@@ -1,66 +1,60 @@
 #!/usr/bin/env tclsh
-# Runs the candidate rings alone over corners and temperatures and writes runs/rings.csv
+# Candidate rings and sensors alone over the corners, the split of each ring's corner shift by
+# device group, mismatch at -40 C, and the pick scored on every ring and sensor pair
 
 source [file join [file dirname [info script]] pick.tcl]
+source [file join [file dirname [info script]] ring_netlists.tcl]
+source [file join [file dirname [info script]] ring_measure.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root runs rings]
 pick::run_folder $folder scripts/ring_candidates.tcl
+set workers [expr {[info exists env(RINGS_WORKERS)] ? $env(RINGS_WORKERS) : 8}]
 
-set corners {tt ss ff sf fs}
-set temperatures {-40 27 125}
-set workers 3
-
-# candidate: switch flavour, VREG, centre of the first sweep at 27 C
+# candidate: netlist, divide ratio after the ring, first VCTRL at 27 C and its slope per K,
+# device groups of the split (instance patterns), starving devices probed {name type drain edge}
 set candidates {
-    std15 {flavour {} vreg 1.5 guess 0.17}
-    lvt15 {flavour _lvt vreg 1.5 guess 0.30}
-    std18 {flavour {} vreg 1.8 guess 0.47}
+    std15 {
+        divide 1 guess 0.17 slope 0.0019
+        groups {nsw {XMIN*} psw {XMIP*} pbias {XMSP* XMBP} nbias {XMBN XMSN*}}
+        probes {{msp1 p ps1 rise} {msn1 n ns1 fall}}
+    }
+    fall50 {
+        divide 2 guess 0.357 slope 0.0017
+        groups {nsw {XMIN*} psw {XMIP*} pbias {XMBP} nbias {XMBN XMSN*}}
+        probes {{msn1 n ns1 fall}}
+    }
+    rise50 {
+        divide 2 guess 0.344 slope 0.0013
+        groups {nsw {XMIN*} psw {XMIP*} pbias {XMSP*} nbias {}}
+        probes {{msp1 p sp1 rise}}
+    }
+    ratio50 {
+        divide 2 guess 0.324 slope 0.0016
+        groups {nsw {XMON} psw {XMIP* XMOP} pbias {XMBP} nbias {XMBN XMSN*}}
+        probes {{msn1 n n1 fall}}
+    }
 }
+set sensors {s10 s1 s05w s1w s2w}
 
-# search limits, in runs of one point and in rounds of all points
-set coarse_step 0.1
-set bracket_width 0.012
-set jump_width 0.003
-set jump_ratio 2.0
+# split: the process corners that a group is moved to, on a tt deck
+set split_corners {ss ff sf fs}
+set split_groups {nsw psw pbias nbias all}
+
+# sensor limits for the pick: today's op-amp input, and the folded cascode's planned range
+set vps_limits [list [expr {$pick::vreg - $pick::vps_headroom}] 1.7]
+
+# search limits: runs of one point, rounds of all points, bracket widths in V
 set most_runs 20
-set most_rounds 10
+set most_rounds 12
+set bracket_width 0.006
+set jump_width 0.003
+set default_slope 7.0
 
-# Model header as the sign-off writes it
-proc header {corner} {
-    set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    switch -- $corner {
-        ss { lassign {res_high cap_high res_high__cap_high} res cap rescap }
-        ff { lassign {res_low cap_low res_low__cap_low} res cap rescap }
-        tt - sf - fs { lassign {res_nom cap_nom res_typical__cap_typical} res cap rescap }
-        default { error "header: unknown corner $corner" }
-    }
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach name [list parameters_fet_$corner parameters_$res parameters_$cap models_global \
-            models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend lines ".include $combined/continuous/$name.spice"
-    }
-    lappend lines ".include $combined/corners/$corner.spice"
-    lappend lines ".include $combined/corners/$corner/specialized_cells.spice"
-    lappend lines ".include $combined/rescap/$rescap.spice"
-    lappend lines ".include $combined/rescap/${rescap}__lin.spice"
-    foreach line $lines {
-        if {[regexp {^\.include (.*)$} $line -> path] && ![file readable $path]} {
-            error "header: missing $path"
-        }
-    }
-    return [join $lines \n]
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+# mismatch: seeds at tt and -40 C, and the sensor's VTHRM there
+set seeds 16
+set mismatch_temp -40
+set mismatch_vthrm 2.45
 
 proc write_text {path text} {
     set handle [open $path w]
@@ -87,80 +81,103 @@ proc logical_lines {text} {
     return $lines
 }
 
-# Candidate core: the built netlist with the switch devices (MIPn, MINn) moved to the
-# candidate's flavour. The starving devices, the bias mirror and the kick stay.
-proc candidate_core {name flavour} {
-    global root folder
-    set lines {}
-    set switched 0
-    foreach line [logical_lines [read_text [file join $root build xschem rawtick_core.spice]]] {
-        if {[regexp -nocase {^XMI[PN][0-9] } $line]} {
-            set before $line
-            regsub { (sky130_fd_pr__[pn]fet_01v8) } $line " \\1$flavour " line
-            if {$line eq $before && $flavour ne {}} { error "candidate_core: no switch model in: $line" }
-            incr switched
-        }
-        lappend lines $line
-    }
-    if {$switched != 12} { error "candidate_core: $switched switch devices, expected 12" }
-    set path [file join $folder core_$name.spice]
-    update_text $path [join $lines \n]
-    return $path
-}
-
-# One stage of the candidate core for the window run: stage 1 with its starving devices
-# and the bias mirror, output split into the PMOS and the NMOS drain so each switch
-# current can be read alone
-proc candidate_stage {name core} {
+# Copies of nfet_01v8 and pfet_01v8 under the names *_CORNER whose corner parameters are
+# renamed swCORNER_* and take CORNER's values, so that a tt deck can hold one device group
+# at another corner. Written into the run folder, never committed.
+proc model_copy {corner} {
     global folder
-    set devices {XMBP XMBN XMSP1 XMIP1 XMIN1 XMSN1}
-    set body {}
-    foreach line [logical_lines [read_text $core]] {
-        set device [lindex $line 0]
-        if {[lsearch -exact -nocase $devices $device] < 0} continue
-        switch -nocase -- $device {
-            XMIP1 { set line [lreplace $line 1 2 outp in] }
-            XMIN1 { set line [lreplace $line 1 2 outn in] }
+    set continuous [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set renamed {vth0_sky130_fd_pr__nfet_01v8 vth0_sky130_fd_pr__pfet_01v8 activecd polycd
+        tox_lv_corner nsd_pw_cj psd_nw_cj func_tox_lv_ratio func_nsd_pw_cj func_psd_nw_cj}
+    set pattern "\\msw_([join $renamed |])\\M"
+    set prefix sw${corner}_
+
+    # corner values, and the derived ratios as models_global.spice writes them
+    set lines [list "* Generated by scripts/ring_candidates.tcl from the kit's models: nfet_01v8 and pfet_01v8 at $corner under other names"]
+    foreach line [split [read_text [file join $continuous parameters_fet_$corner.spice]] \n] {
+        if {[regexp {^\.param\s+sw_(\w+)\s*=\s*(.*)$} $line -> name value] && $name in $renamed} {
+            lappend lines ".param $prefix$name = $value"
         }
-        lappend body [join $line " "]
     }
-    if {[llength $body] != [llength $devices]} { error "candidate_stage: found [llength $body] of $devices" }
-    set path [file join $folder stage_$name.spice]
-    update_text $path [join [list "* Generated by scripts/ring_candidates.tcl from $core" \
-        ".subckt rawtick_stage VREG VCTRL in outp outn VSS" {*}$body ".ends"] \n]\n
+    if {![regexp {sw\w*_tox_lv_corner} [join $lines]]} { error "model_copy: no oxide corner for $corner" }
+    lappend lines ".param ${prefix}tox_lv = {${prefix}tox_lv_corner + sw_tox_lv_mc}"
+    set found 0
+    foreach line [split [read_text [file join $continuous models_global.spice]] \n] {
+        if {[regexp {^\+\s*sw_(func_tox_lv_ratio|func_nsd_pw_cj|func_psd_nw_cj)\s*=\s*(.*)$} $line -> name value]} {
+            regsub -all {\msw_(tox_lv|nsd_pw_cj|psd_nw_cj)\M} $value "$prefix\\1" value
+            lappend lines ".param $prefix$name = $value"
+            incr found
+        }
+    }
+    if {[llength $lines] != 12 || $found != 3} { error "model_copy: [expr {[llength $lines] - 2}] corner parameters for $corner, expected 10" }
+
+    # the two subcircuits and their model cards under the new names
+    set text [read_text [file join $continuous models_fet.spice]]
+    foreach {type card} {nfet nshort_model pfet pshort_model} {
+        set name sky130_fd_pr__${type}_01v8
+        set start [string first "\n.subckt  $name " $text]
+        set end [string first "\n.ends $name\n" $text $start]
+        if {$start < 0 || $end < 0} { error "model_copy: no subcircuit $name" }
+        set body [string range $text [expr {$start + 1}] [expr {$end + [string length ".ends $name"]}]]
+        regsub "^(\\.subckt\\s+)$name\\M" $body "\\1${name}_$corner" body
+        regsub "\\.ends $name\$" $body ".ends ${name}_$corner" body
+        set count [regsub -all "\\m$card\\M" $body "${card}_$corner" body]
+        if {$count < 2} { error "model_copy: no model cards $card in $name" }
+        if {[regsub -all $pattern $body "$prefix\\1" body] < 10} { error "model_copy: few corner parameters in $name" }
+        lappend lines $body
+    }
+    set path [file join $folder models_$corner.spice]
+    update_text $path [join $lines \n]\n
     return $path
 }
 
-# A log newer than its deck and than every file the decks include stands for a run
-# of that deck, so an interrupted make rings picks up where it stopped. A deck is
-# only rewritten when its text changes.
+# A candidate's netlist with the devices of one group, or every device, on a corner's copies
+proc moved_netlist {name lines group corner} {
+    global folder candidates
+    set patterns [expr {$group eq "all" ? {X*} : [dict get $candidates $name groups $group]}]
+    set moved 0
+    set result {}
+    foreach line $lines {
+        set device [lindex $line 0]
+        foreach pattern $patterns {
+            if {[string match -nocase $pattern $device] && [regsub { (sky130_fd_pr__[np]fet_01v8) } $line " \\1_$corner " line]} {
+                incr moved
+                break
+            }
+        }
+        lappend result $line
+    }
+    if {$moved == 0} { return {} }
+    set path [file join $folder ring_${name}_${group}_$corner.spice]
+    update_text $path [join [linsert $result 0 "* Generated by scripts/ring_candidates.tcl: $name with $group at $corner"] \n]\n
+    return $path
+}
+
+# A log newer than its deck and every file it includes stands for a run of that deck, so an
+# interrupted make rings picks up where it stopped
 proc current {path} {
-    global root folder
     set log [file rootname $path].log
     if {![file exists $log]} { return 0 }
     set inputs [list $path]
-    foreach name {rawtick_core rawtick_shifter} { lappend inputs [file join $root build xschem $name.spice] }
-    lappend inputs {*}[glob -nocomplain -directory $folder core_*.spice stage_*.spice]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> include]} { lappend inputs $include }
+    }
     foreach input $inputs {
-        if {[file mtime $input] > [file mtime $log]} { return 0 }
+        if {[file exists $input] && [file mtime $input] > [file mtime $log]} { return 0 }
     }
     return 1
 }
 
 # Runs decks, a few ngspice at once, each in the folder that holds .spiceinit
 proc run_decks {paths} {
-    global workers running failures
+    global workers running failures folder
     set failures {}
-    set queue {}
-    foreach path $paths {
-        if {![current $path]} { lappend queue $path }
-    }
+    set queue [lmap path $paths { expr {[current $path] ? [continue] : $path} }]
     set running 0
     while {[llength $queue] > 0 || $running > 0} {
         while {$running < $workers && [llength $queue] > 0} {
-            set path [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set channel [open |[list ngspice -b $path 2>@1] r]
+            set queue [lassign $queue path]
+            set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $folder $path] r]
             fconfigure $channel -blocking 0
             set ::output($channel) {}
             fileevent $channel readable [list collect $channel $path]
@@ -181,14 +198,16 @@ proc collect {channel path} {
     fconfigure $channel -blocking 1
     set output $::output($channel)
     unset ::output($channel)
+    set failed {}
     if {[catch {close $channel} message]} {
-        lappend failures "ngspice failed on $path: $message"
+        set failed "ngspice failed on $path: $message"
     } elseif {![string match "*Compatibility modes selected: hs a*" $output]} {
-        lappend failures "ngspice ran $path without HSPICE compatibility"
+        set failed "ngspice ran $path without HSPICE compatibility"
     }
 
     # a failed run keeps its output under another name, so it is never reused
-    if {[llength $failures] > 0 && [string match "*$path*" [lindex $failures end]]} {
+    if {$failed ne {}} {
+        lappend failures $failed
         write_text [file rootname $path].failed $output
     } else {
         write_text [file rootname $path].log $output
@@ -205,219 +224,640 @@ proc deck {template name values} {
     return $path
 }
 
-# Results of one ring run: {vctrl frequency periods duty vsd_p vdsat_p vds_n vdsat_n},
-# frequency 0 once the ring has stopped
-proc ring_results {log} {
-    set results {}
-    foreach line [split [read_text $log] \n] {
-        if {[lindex $line 0] ne "ringrun"} continue
-        if {[lindex $line 2] eq "stopped"} {
-            lappend results [list [lindex $line 1] 0 0 {} {} {} {} {}]
-            continue
-        }
-        set values [lrange $line 1 end]
-        if {[llength $values] != 8} { error "ring_results: $log: unparsed line: $line" }
-        foreach value $values {
-            if {![string is double -strict $value]} { error "ring_results: $log: not a number in: $line" }
-        }
-        lappend results $values
-    }
-    return $results
-}
-
-# Adjacent runs around the target, sorted by VCTRL; the ring slows as VCTRL rises
-proc bracket {results} {
-    set sorted [lsort -real -index 0 $results]
-    for {set i 1} {$i < [llength $sorted]} {incr i} {
-        set low [lindex $sorted [expr {$i - 1}]]
-        set high [lindex $sorted $i]
-        if {[lindex $low 1] >= $pick::target && [lindex $high 1] < $pick::target} {
-            return [list $low $high]
-        }
-    }
-    return {}
-}
-
-proc estimate {low high} {
-    lassign $low v0 f0
-    lassign $high v1 f1
-    if {$f1 <= 0} { return [expr {($v0 + $v1) / 2.0}] }
-    lindex [pick::crossing [list $v0 $v1] [list $f0 $f1] $pick::target] 0
-}
-
-# Next VCTRL values for one point, or {} once it is bracketed closely enough or the
-# ring is too slow at VCTRL = 0
-proc next_controls {point results} {
-    global candidates coarse_step bracket_width jump_width jump_ratio
-    lassign $point name corner temp
-    if {[llength $results] == 0} {
-        set centre [expr {[dict get $candidates $name guess] + ($temp - 27) * 2.0e-3}]
-        set controls {}
-        foreach step {-1 0 1} {
-            lappend controls [expr {max(0.0, $centre + $step * $coarse_step)}]
-        }
-        return [lsort -unique -real $controls]
-    }
-    set pair [bracket $results]
+# Next VCTRL values of one point, or {} once it is bracketed closely enough
+proc next_controls {results target guess slope} {
+    global bracket_width jump_width default_slope
+    if {$results eq {}} { return [list $guess [expr {$guess + 0.02}]] }
+    set pair [bracket $results $target]
     if {$pair ne {}} {
         lassign $pair low high
         set width [expr {[lindex $high 0] - [lindex $low 0]}]
 
-        # A jump between the ring's two modes is narrowed by thirds instead: the
-        # log interpolation across it lands next to the fast side every time
-        if {[lindex $high 1] <= 0 || [lindex $low 1] / [lindex $high 1] > $jump_ratio} {
+        # a jump between two modes is narrowed by thirds: interpolation across it lands
+        # next to the fast side every time
+        if {[jumps $pair]} {
             if {$width <= $jump_width + 1e-9} { return {} }
             return [list [expr {[lindex $low 0] + $width / 3.0}] [expr {[lindex $low 0] + 2.0 * $width / 3.0}]]
-        } elseif {$width <= $bracket_width + 1e-9} {
-            return {}
         }
-        set centre [estimate $low $high]
-        set half [expr {$bracket_width / 2.0 - 1e-3}]
-        set controls {}
-        foreach control [list [expr {$centre - $half}] [expr {$centre + $half}]] {
-            lappend controls [expr {min([lindex $high 0] - 1e-3, max([lindex $low 0] + 1e-3, $control))}]
-        }
-        return [lsort -unique -real $controls]
+        if {$width <= $bracket_width + 1e-9} { return {} }
+        set centre [lindex [pick::crossing [list [lindex $low 0] [lindex $high 0]] \
+            [list [lindex $low 1] [lindex $high 1]] $target] 0]
+        return [lsort -unique -real [lmap control [list [expr {$centre - 0.002}] [expr {$centre + 0.002}]] {
+            expr {min([lindex $high 0] - 5e-4, max([lindex $low 0] + 5e-4, $control))}
+        }]]
     }
-    set sorted [lsort -real -index 0 $results]
-    if {[lindex $sorted 0 1] < $pick::target} {
-        set lowest [lindex $sorted 0 0]
+
+    # not bracketed: step along ln f from the two running points nearest the target
+    set running [lmap result $results { expr {[lindex $result 1] > 0 ? $result : [continue]} }]
+    if {$running eq {}} {
+        set lowest [lindex [lsort -real -index 0 $results] 0 0]
         if {$lowest <= 0} { return {} }
-        return [lsort -unique -real [list [expr {max(0.0, $lowest - 2 * $coarse_step)}] \
-            [expr {max(0.0, $lowest - $coarse_step)}]]]
+        return [list [expr {max(0.0, $lowest - 0.1)}]]
     }
-    set highest [lindex $sorted end 0]
-    return [list [expr {$highest + $coarse_step}] [expr {$highest + 2 * $coarse_step}]]
+    set near [lsort -real -index 2 [lmap result $running {
+        list {*}$result [expr {abs(log([lindex $result 1] / $target))}]
+    }]]
+    lassign [lindex $near 0] v0 f0
+    set gain $default_slope
+    if {[llength $near] > 1} {
+        lassign [lindex $near 1] v1 f1
+        if {$v1 != $v0 && $f1 != $f0} { set gain [expr {-log($f1 / $f0) / ($v1 - $v0)}] }
+    }
+    if {$gain <= 0} { set gain $default_slope }
+    set step [expr {max(-0.15, min(0.15, log($f0 / $target) / $gain))}]
+    set centre [expr {$v0 + $step}]
+    if {$centre < 0} {
+        if {[lindex [lsort -real -index 0 $results] 0 0] <= 0} { return {} }
+        return [list 0.0]
+    }
+    return [list [expr {max(0.0, $centre - 0.003)}] [expr {$centre + 0.003}]]
 }
 
-# points and their cores
+# Search rounds over a set of points; each point is {key deck-maker guess slope target}.
+# Returns a dict from key to its runs.
+proc search {points} {
+    global most_runs most_rounds
+    set runs {}
+    foreach point $points { dict set runs [lindex $point 0] {} }
+    for {set round 1} {$round <= $most_rounds} {incr round} {
+        set decks {}
+        set asked {}
+        foreach point $points {
+            lassign $point key maker guess slope target
+            set controls [next_controls [dict get $runs $key] $target $guess $slope]
+            if {$controls eq {}} continue
+            if {[llength [dict get $runs $key]] + [llength $controls] > $most_runs} {
+                error "no bracket for $key within $most_runs runs"
+            }
+            set path [{*}$maker $controls r$round]
+            lappend decks $path
+            lappend asked $key $path
+        }
+        if {$decks eq {}} { return $runs }
+        puts "  round $round: [llength $decks] points"
+        run_decks $decks
+        foreach {key path} $asked {
+            dict lappend runs $key {*}[ring_results [file rootname $path].log]
+        }
+    }
+    error "search not settled in $most_rounds rounds"
+}
+
+proc ring_deck {name netlist header models temp stem controls round {final 0}} {
+    global root candidates
+    set saves {}
+    set probes {}
+    foreach probe [dict get $candidates $name probes] {
+        lassign $probe device type drain edge
+        set model [dict get $rings::kit_models $type]
+        set vdsat "@m.xr.x$device.m$model\[vdsat\]"
+        lappend saves "v(xr.$drain)" $vdsat
+        set across [expr {$type eq "n" ? "v(xr.$drain)" : "v(vreg) - v(xr.$drain)"}]
+        lappend probes "    let probe_across = $across" "    let probe_time = -1" \
+            "    meas tran probe_time when v(xr.n1)=\$&half $edge=1 from=\$&first" \
+            "    let probe_vds = -1" "    let probe_vdsat = -1" \
+            "    meas tran probe_vds find probe_across at=\$&probe_time" \
+            "    meas tran probe_vdsat find $vdsat at=\$&probe_time" \
+            "    echo ringprobe $device \$&probe_vds \$&probe_vdsat"
+    }
+    set extra {}
+    if {$final} {
+        set extra [string map [list @PROBES@ [join $probes \n] @VREG@ $pick::vreg] [read_text [file join $root pick ring_final.sp]]]
+    }
+    deck ring_candidate ${stem}_$round [list @HEADER@ $header @MODELS@ $models @RING@ $netlist @ROOT@ $root \
+        @TEMP@ $temp @VREG@ $pick::vreg @VCTRL@ [lmap control $controls { format %.4f $control }] \
+        @SAVES@ [join $saves] @FINAL@ $extra]
+}
+
+# headers of the sign-off corners and of the tt deck that the split moves groups on
+set corner_names {}
+foreach entry [pick::corners [file join $root signoff rawtick.limits.toml]] {
+    lassign $entry corner process res cap
+    dict set headers $corner [pick::header $process $res $cap]
+    dict set processes $corner $process
+    lappend corner_names $corner
+}
+if {![dict exists $headers tt]} { error "no tt corner in signoff/rawtick.limits.toml" }
+foreach corner $split_corners { dict set copies $corner [model_copy $corner] }
+
+# netlists
+set core [read_text [file join $root build xschem rawtick_core.spice]]
+foreach name [dict keys $candidates] {
+    set lines [expr {$name eq "std15" ? [rings::std15 $core] : [rings::$name]}]
+    dict set netlists $name $lines
+    set path [file join $folder ring_$name.spice]
+    update_text $path [join [linsert $lines 0 "* Generated by scripts/ring_candidates.tcl: candidate $name"] \n]\n
+    dict set netlist_paths $name $path
+}
+
+proc temperatures {corner} {
+    expr {$corner eq "tt" ? $pick::temperatures : $pick::corner_temperatures}
+}
+
+proc target_of {name} {
+    global candidates
+    expr {$pick::target * [dict get $candidates $name divide]}
+}
+
+# whole corners, every sign-off corner with its own passives
+puts "whole corners"
 set points {}
-foreach {name settings} $candidates {
-    set core [candidate_core $name [dict get $settings flavour]]
-    dict set cores $name $core
-    dict set stages $name [candidate_stage $name $core]
-    foreach corner $corners {
-        foreach temp $temperatures {
-            lappend points [list $name $corner $temp]
-            dict set runs [list $name $corner $temp] {}
+foreach name [dict keys $candidates] {
+    foreach corner $corner_names {
+        foreach temp [temperatures $corner] {
+            set guess [expr {max(0.0, [dict get $candidates $name guess] + ($temp - 27) * [dict get $candidates $name slope])}]
+            lappend points [list [list $name whole $corner $temp] \
+                [list ring_deck $name [dict get $netlist_paths $name] [dict get $headers $corner] {} $temp ${name}_${corner}_$temp] \
+                $guess 0 [target_of $name]]
         }
     }
 }
-
-proc ring_deck {point controls label} {
-    global candidates cores root
-    lassign $point name corner temp
-    set vreg [dict get $candidates $name vreg]
-    set formatted {}
-    foreach control $controls { lappend formatted [format %.4f $control] }
-    deck ring_candidate ${name}_${corner}_${temp}_$label [list @HEADER@ [header $corner] \
-        @CORE@ [dict get $cores $name] @ROOT@ $root @TEMP@ $temp @VREG@ $vreg @VCTRL@ $formatted]
+set runs [search $points]
+foreach key [dict keys $runs] {
+    dict set results $key [found [dict get $runs $key] [target_of [lindex $key 0]]]
 }
 
-# search rounds
-for {set round 1} {$round <= $most_rounds} {incr round} {
-    set decks {}
-    set asked {}
-    foreach point $points {
-        set controls [next_controls $point [dict get $runs $point]]
-        if {$controls eq {}} continue
-        if {[llength [dict get $runs $point]] + [llength $controls] > $most_runs} {
-            error "no 25 MHz bracket for $point within $most_runs runs"
+# split: one group at a time, or all of them, on the corner's copies in a tt deck,
+# searched from the tt point at the same temperature
+puts "split by device group"
+set points {}
+foreach name [dict keys $candidates] {
+    foreach corner $split_corners {
+        set models ".include [dict get $copies $corner]"
+        foreach group $split_groups {
+            set netlist [moved_netlist $name [dict get $netlists $name] $group $corner]
+            if {$netlist eq {}} continue
+            foreach temp $pick::corner_temperatures {
+                lassign [dict get $results [list $name whole tt $temp]] reached guess
+                lappend points [list [list $name $group $corner $temp] \
+                    [list ring_deck $name $netlist [dict get $headers tt] $models $temp ${name}_${group}_${corner}_$temp] \
+                    $guess 0 [target_of $name]]
+            }
         }
-        set path [ring_deck $point $controls r$round]
-        lappend decks $path
-        lappend asked $point $path
-    }
-    if {[llength $decks] == 0} break
-    puts "round $round: [llength $decks] points"
-    run_decks $decks
-    foreach {point path} $asked {
-        set results [ring_results [file rootname $path].log]
-        if {[llength $results] == 0} { error "no ring result in [file rootname $path].log" }
-        dict set runs $point [concat [dict get $runs $point] $results]
     }
 }
-if {$round > $most_rounds} { error "search not settled in $most_rounds rounds" }
+set split_runs [search $points]
+foreach key [dict keys $split_runs] {
+    dict set results $key [found [dict get $split_runs $key] [target_of [lindex $key 0]]]
+}
 
-# the 25 MHz point of each, or VCTRL = 0 where the ring never gets there
+# final runs at the target point of every whole corner
+puts "final runs"
 set decks {}
-foreach point $points {
-    set results [dict get $runs $point]
-    set pair [bracket $results]
-    if {$pair ne {}} {
-        lassign $pair low high
-        if {[lindex $high 1] <= 0 || [lindex $low 1] / [lindex $high 1] > $jump_ratio} {
-            # The ring leaves its fast mode between these two runs, so there is no
-            # 25 MHz point: we take the last run of the fast mode and its slope
-            set sorted [lsort -real -index 0 $results]
-            set index [lsearch -exact $sorted $low]
-            set before [lindex $sorted [expr {max(0, $index - 1)}]]
-            if {$before eq $low} { set before $high }
-            set vctrl [lindex $low 0]
-            set sensitivity [expr {[lindex $before 1] > 0 ? -log([lindex $low 1] / [lindex $before 1]) / ([lindex $low 0] - [lindex $before 0]) * 0.1 : 0.0}]
-        } else {
-            lassign [pick::crossing [list [lindex $low 0] [lindex $high 0]] \
-                [list [lindex $low 1] [lindex $high 1]] $pick::target] vctrl sensitivity
-        }
-        dict set found $point [list 1 $vctrl $sensitivity [concat [lrange $low 0 1] [lrange $high 0 1]]]
-    } else {
-        # Too slow at VCTRL = 0: the slope there from the two lowest runs, none if
-        # the ring has no rail-to-rail swing at either
-        set sorted [lsort -real -index 0 $results]
-        lassign [lindex $sorted 0] v0 f0
-        lassign [lindex $sorted 1] v1 f1
-        if {$v0 != 0} { error "no 25 MHz and no run at VCTRL = 0 for $point" }
-        set sensitivity [expr {$f0 > 0 && $f1 > 0 ? -log($f1 / $f0) / ($v1 - $v0) * 0.1 : 0.0}]
-        dict set found $point [list 0 0.0 $sensitivity [list $v0 $f0 $v1 $f1]]
-    }
-    lassign $point name corner temp
-    set vctrl [lindex [dict get $found $point] 1]
-    set vreg [dict get $candidates $name vreg]
-    lappend decks [ring_deck $point [list $vctrl] final]
-    lappend decks [deck ring_window ${name}_${corner}_${temp}_window [list @HEADER@ [header $corner] \
-        @STAGE@ [dict get $stages $name] @TEMP@ $temp @VREG@ $vreg @VCTRL@ [format %.4f $vctrl] \
-        @MIDDLE@ [expr {$vreg / 2.0}]]]
+foreach key [dict keys $runs] {
+    lassign $key name - corner temp
+    lassign [dict get $results $key] reached vctrl
+    dict set finals $key [ring_deck $name [dict get $netlist_paths $name] [dict get $headers $corner] {} $temp \
+        ${name}_${corner}_$temp [list $vctrl] final 1]
 }
-puts "final: [llength $decks] decks"
+run_decks [dict values $finals]
+
+foreach key [dict keys $finals] {
+    dict set details $key [final_results [file rootname [dict get $finals $key]].log \
+        [dict get $candidates [lindex $key 0] probes]]
+}
+
+# sensors over the pick's corners and temperatures, and mismatch at tt
+puts "sensors"
+set decks {}
+foreach sensor $sensors {
+    set path [file join $folder sensor_$sensor.spice]
+    update_text $path [join [linsert [rings::sensor $sensor] 0 "* Generated by scripts/ring_candidates.tcl: sensor $sensor"] \n]\n
+    dict set sensor_paths $sensor $path
+    foreach corner $corner_names {
+        foreach temp [temperatures $corner] {
+            lappend decks [deck sensor_candidate sensor_${sensor}_${corner}_$temp [list @HEADER@ [dict get $headers $corner] \
+                @MODELS@ {} @SENSOR@ $path @TEMP@ $temp]]
+        }
+    }
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lappend decks [deck sensor_candidate sensor_${sensor}_mc$seed [list @HEADER@ [dict get $headers tt] \
+            @MODELS@ ".param MC_MM_SWITCH=1\n.option seed=$seed" @SENSOR@ $path @TEMP@ $mismatch_temp]]
+    }
+}
+
+# rings at their tt -40 C point with mismatch
+foreach name [dict keys $candidates] {
+    lassign [dict get $results [list $name whole tt $mismatch_temp]] reached vctrl
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lappend decks [ring_deck $name [dict get $netlist_paths $name] [dict get $headers tt] \
+            ".param MC_MM_SWITCH=1\n.option seed=$seed" $mismatch_temp ${name}_mc$seed [list $vctrl] run]
+    }
+}
 run_decks $decks
 
-# table; a ring that has stopped leaves its bias and duty cells empty
-proc number {pattern value} {
-    if {$value eq {}} { return {} }
-    format $pattern $value
-}
-
-set handle [open [file join $root runs rings.csv] w]
-puts $handle "# Generated file: written by scripts/ring_candidates.tcl from pick/ring_candidate.sp and pick/ring_window.sp; make rings rewrites it"
-puts $handle "candidate,corner,temp,vctrl25,sensitivity,reached,frequency,vsd_p,vdsat_p,vds_n,vdsat_n,window,window_clipped,v_n,v_p,duty,v_before,f_before,v_after,f_after"
-foreach point $points {
-    lassign $point name corner temp
-    lassign [dict get $found $point] reached vctrl sensitivity pair
-    lassign $pair v_before f_before v_after f_after
-    set stem [file join $folder ${name}_${corner}_${temp}]
-    set results [ring_results ${stem}_final.log]
-    if {[llength $results] != 1} { error "no ring result at the 25 MHz point of $point" }
-    lassign [lindex $results 0] - frequency - duty vsd_p vdsat_p vds_n vdsat_n
-    if {$frequency <= 0 && $reached} { error "ring stopped at the 25 MHz point of $point" }
-    set window {}
-    foreach line [split [read_text ${stem}_window.log] \n] {
-        if {[lindex $line 0] eq "stagewindow"} { set window [lrange $line 1 end] }
+# sensor table in the pick's columns
+set handle [open [file join $root runs sensors.csv] w]
+puts $handle "# Generated file: written by scripts/ring_candidates.tcl from pick/sensor_candidate.sp; make rings rewrites it"
+set sweep {}
+foreach sensor $sensors {
+    foreach corner $corner_names {
+        foreach temp [temperatures $corner] {
+            lassign [sensor_results [file join $folder sensor_${sensor}_${corner}_$temp.log]] vthrm vps
+            if {$sweep eq {}} {
+                set sweep $vthrm
+                puts $handle [join [list sensor corner temp {*}[lmap value $vthrm { format vps_%.2f $value }]] ,]
+            } elseif {[llength $vthrm] != [llength $sweep]} {
+                error "sensor sweep of $sensor at $corner $temp C differs"
+            }
+            dict set transfers [list $sensor $corner $temp] [list $vthrm $vps]
+            puts $handle [join [list $sensor $corner $temp {*}[lmap value $vps { format %.5f $value }]] ,]
+        }
     }
-    if {[llength $window] != 5} { error "no window result for $point in ${stem}_window.log" }
-    lassign $window v_n v_p - - clipped
-    if {!$reached} {
-        set reached no
-    } elseif {$f_after <= 0 || $f_before / $f_after > $jump_ratio} {
-        set reached jump
-    } else {
-        set reached yes
-    }
-    puts $handle [join [list $name $corner $temp [format %.4f $vctrl] [format %.3f $sensitivity] \
-        $reached [format %.3f [expr {$frequency / 1e6}]] \
-        {*}[lmap value [list $vsd_p $vdsat_p $vds_n $vdsat_n] { number %.3f $value }] \
-        [format %.3f [expr {$v_p - $v_n}]] [expr {$clipped ? "yes" : "no"}] [format %.3f $v_n] [format %.3f $v_p] \
-        [number %.4f $duty] [format %.4f $v_before] [format %.3f [expr {$f_before / 1e6}]] \
-        [format %.4f $v_after] [format %.3f [expr {$f_after / 1e6}]]] ,]
 }
 close $handle
-puts "wrote [file join $root runs rings.csv]"
+
+# VPS at one VTHRM of a sensor run
+proc vps_at {transfer vthrm} {
+    lassign $transfer xs ys
+    pick::interpolate $xs $ys $vthrm
+}
+
+# ring table for the pick, with the final runs' figures
+set handle [open [file join $root runs rings.csv] w]
+puts $handle "# Generated file: written by scripts/ring_candidates.tcl from pick/ring_candidate.sp and pick/ring_final.sp; make rings rewrites it"
+puts $handle "candidate,corner,temp,vctrl25,sensitivity,reached,frequency,duty,supply_ua,cpu_s,vsd_p,vdsat_p,vds_n,vdsat_n"
+foreach key [dict keys $finals] {
+    lassign $key name - corner temp
+    lassign [dict get $results $key] reached vctrl sensitivity
+    set detail [dict get $details $key]
+    set bias {{} {} {} {}}
+    foreach probe [dict get $candidates $name probes] {
+        lassign $probe device type
+        set index [expr {$type eq "p" ? 0 : 2}]
+        lassign [dict get $detail probes $device] vds vdsat
+        lset bias $index [format %.3f $vds]
+        lset bias [expr {$index + 1}] [format %.3f $vdsat]
+    }
+    set blank [expr {[dict get $detail frequency] <= 0}]
+    puts $handle [join [list $name $corner $temp [format %.4f $vctrl] [format %.3f $sensitivity] $reached \
+        [format %.3f [expr {[dict get $detail frequency] / 1e6}]] \
+        {*}[lmap field {duty supply cpu} pattern {%.4f %.2f %.2f} { expr {$blank ? "" : [format $pattern [dict get $detail $field]]} }] \
+        {*}$bias] ,]
+}
+close $handle
+
+# split table: each group's shift of the target VCTRL from tt at the same temperature, in mV
+set handle [open [file join $root runs ring_split.csv] w]
+puts $handle "# Generated file: written by scripts/ring_candidates.tcl; make rings rewrites it"
+puts $handle "candidate,corner,temp,group,vctrl25,shift_mv,reached"
+foreach key [dict keys $split_runs] {
+    lassign $key name group corner temp
+    lassign [dict get $results $key] reached vctrl
+    lassign [dict get $results [list $name whole tt $temp]] - typical
+    puts $handle [join [list $name $corner $temp $group [format %.4f $vctrl] [format %.2f [expr {1000 * ($vctrl - $typical)}]] $reached] ,]
+    dict set shifts [list $name $group $corner $temp] [expr {1000 * ($vctrl - $typical)}]
+}
+foreach name [dict keys $candidates] {
+    foreach corner $split_corners {
+        foreach temp $pick::corner_temperatures {
+            set signoff_corner [dict get {ss slow ff fast sf sf fs fs} $corner]
+            lassign [dict get $results [list $name whole $signoff_corner $temp]] - whole
+            lassign [dict get $results [list $name whole tt $temp]] - typical
+            dict set shifts [list $name whole $corner $temp] [expr {1000 * ($whole - $typical)}]
+        }
+    }
+}
+close $handle
+
+# mismatch at tt, -40 C: each ring's frequency and each sensor's VPS over the seeds
+foreach name [dict keys $candidates] {
+    set values {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        set run [lindex [ring_results [file join $folder ${name}_mc${seed}_run.log]] 0 1]
+        if {$run <= 0} { error "ring $name stopped in mismatch seed $seed" }
+        lappend values $run
+    }
+    lassign [sigma_over_mean $values] mean sigma
+    dict set ring_sigma $name [expr {100.0 * $sigma / $mean}]
+}
+foreach sensor $sensors {
+    set values {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lappend values [vps_at [sensor_results [file join $folder sensor_${sensor}_mc$seed.log]] $mismatch_vthrm]
+    }
+    lassign [sigma_over_mean $values] mean sigma
+    dict set sensor_sigma $sensor [expr {1000.0 * $sigma}]
+}
+
+# the pick on every ring and sensor pair, at each VPS limit, a few at once
+puts "pairs"
+proc run_picks {jobs} {
+    global workers root pick_running pick_outputs
+    set pick_outputs {}
+    set pick_running 0
+    while {[llength $jobs] > 0 || $pick_running > 0} {
+        while {$pick_running < $workers && [llength $jobs] > 0} {
+            set jobs [lassign $jobs key arguments]
+            set channel [open |[list tclsh [file join $root scripts pick_resistors.tcl] {*}$arguments 2>@1] r]
+            fconfigure $channel -blocking 0
+            set ::output($channel) {}
+            fileevent $channel readable [list pick_collect $channel $key]
+            incr pick_running
+        }
+        vwait pick_running
+    }
+    return $pick_outputs
+}
+proc pick_collect {channel key} {
+    global pick_running pick_outputs
+    append ::output($channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    dict set pick_outputs $key [list $failed $::output($channel)]
+    unset ::output($channel)
+    incr pick_running -1
+}
+set jobs {}
+foreach name [dict keys $candidates] {
+    foreach sensor $sensors {
+        foreach limit $vps_limits {
+            lappend jobs [list $name $sensor $limit] [list --ring [file join $root runs rings.csv] --candidate $name \
+                --sensors [file join $root runs sensors.csv] --sensor $sensor --vps-limit $limit]
+        }
+    }
+}
+
+dict for {key outcome} [run_picks $jobs] {
+    lassign $outcome failed printed
+    if {$failed && ![string match "*sweep: no point of the grid*" $printed]} { error "pick failed for $key: $printed" }
+    dict set picks $key [pick_results $printed]
+}
+
+# The chain's mismatch at VSG other than the sensor's, in mV, from the mismatch budget of the
+# design notes (op-amp and buffer ratios, ctat divider, op-amp pair and loads, buffer pair,
+# regulator): 2.55 mV in all, 1.10 mV without the regulator's 2.3 mV
+set chain_sigma 2.55
+
+# CPU seconds of one freq run on today's ring: signoff sim freq --corner tt took 311 s of
+# user time for its seven runs (extracted core). A candidate's is estimated from it by the
+# ratio of its final ring run's transient CPU to std15's at tt and 27 C.
+set freq_cpu 44.0
+
+# keep rule
+set keep_error 8.0
+set keep_floor 0.100
+set keep_current 26.0
+set keep_cpu 45.0
+
+# Figures of one pick: worst |error| and its point, tt 27 C error, tt drift, highest VPS,
+# lowest VCTRL at -40 C
+proc pick_figures {rows} {
+    set worst 0
+    set where {}
+    set reference {}
+    set highest 0
+    set lowest Inf
+    foreach row $rows {
+        lassign $row corner temp vthrm vps vctrl target error
+        if {abs($error) > abs($worst)} { set worst $error; set where "$corner $temp C" }
+        if {$corner eq "tt" && $temp == 27} { set reference $error }
+        set highest [expr {max($highest, $vps)}]
+        if {$temp == -40} { set lowest [expr {min($lowest, $vctrl)}] }
+    }
+    set drift 0
+    foreach row $rows {
+        lassign $row corner temp - - - - error
+        if {$corner eq "tt"} { set drift [expr {max($drift, abs($error - $reference))}] }
+    }
+    dict create worst $worst where $where typical $reference drift $drift vps $highest vctrl $lowest
+}
+
+# simple RST table from a header list and rows of cells
+proc rst_table {header rows} {
+    set widths [lmap cell $header { string length $cell }]
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths { string repeat = $width }] "  "]
+    set lines [list $rule [join [lmap cell $header width $widths { format %-*s $width $cell }] "  "] $rule]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap cell $row width $widths { format %-*s $width [expr {$cell eq {} ? "--" : $cell}] }] "  "]]
+    }
+    lappend lines $rule
+    join $lines \n
+}
+
+proc mv {value} { format %.1f [expr {1000.0 * $value}] }
+
+set text [list ".. Generated file: written by scripts/ring_candidates.tcl (make rings); make rings rewrites it" ""]
+set std15_cpu [dict get $details [list std15 whole tt 27] cpu]
+
+# whole corners of each ring
+foreach name [dict keys $candidates] {
+    set rows {}
+    foreach corner $corner_names {
+        foreach temp [temperatures $corner] {
+            set key [list $name whole $corner $temp]
+            lassign [dict get $results $key] reached vctrl sensitivity
+            set detail [dict get $details $key]
+            set bias {}
+            foreach probe [dict get $candidates $name probes] {
+                if {[dict get $detail frequency] <= 0} { lappend bias {}; continue }
+                lassign [dict get $detail probes [lindex $probe 0]] vds vdsat
+                lappend bias [format "%.3f / %.3f" $vds $vdsat]
+            }
+            lappend rows [list $corner $temp [mv $vctrl] [format %.3f $sensitivity] $reached \
+                [format %.2f [expr {[dict get $detail frequency] / 1e6}]] \
+                [expr {[dict get $detail duty] eq {} ? {} : [format %.1f [expr {100 * [dict get $detail duty]}]]}] {*}$bias]
+        }
+    }
+    set probe_names [lmap probe [dict get $candidates $name probes] { format "%s V%s / VDSAT (V)" [string toupper [lindex $probe 0]] [expr {[lindex $probe 1] eq "p" ? "SD" : "DS"}] }]
+    set detail [dict get $details [list $name whole tt 27]]
+    lappend text "$name, whole corners (ring [format %.0f [expr {[target_of $name] / 1e6}]] MHz, divided by [dict get $candidates $name divide]):" "" \
+        [rst_table [list Corner "T (C)" "VCTRL (mV)" "S (%/mV)" "Target" "f (MHz)" "Duty (%)" {*}$probe_names] $rows] "" \
+        [format "%s draws %.2f uA from VREG at tt and 27 C. Its final ring run took %.2f s of transient CPU, %.2f times std15's, so a freq run is estimated at %.0f s. Over %d seeds at tt and %d C its own devices give a sigma of %.2f %% at a fixed VCTRL." \
+            $name [dict get $detail supply] [dict get $detail cpu] [expr {[dict get $detail cpu] / $std15_cpu}] \
+            [expr {$freq_cpu * [dict get $detail cpu] / $std15_cpu}] $seeds $mismatch_temp [dict get $ring_sigma $name]] ""
+}
+
+# split of each ring's corner shift, in mV of the target VCTRL against tt at the same temperature
+foreach name [dict keys $candidates] {
+    set rows {}
+    foreach corner $split_corners {
+        foreach temp $pick::corner_temperatures {
+            set row [list $corner $temp [format %+.1f [dict get $shifts [list $name whole $corner $temp]]]]
+            set sum 0.0
+            foreach group $split_groups {
+                if {[dict exists $shifts [list $name $group $corner $temp]]} {
+                    set shift [dict get $shifts [list $name $group $corner $temp]]
+                    lappend row [format %+.1f $shift]
+                    if {$group ne "all"} { set sum [expr {$sum + $shift}] }
+                } else {
+                    lappend row {}
+                }
+            }
+            lappend row [format %+.1f $sum]
+            lappend rows $row
+        }
+    }
+    lappend text "$name, split of the corner shift (mV of VCTRL for the target against tt):" "" \
+        [rst_table {Corner "T (C)" Whole "NMOS switches" "PMOS switches" "Starving or bias PMOS" "NMOS diode and starving" "All moved" "Sum of groups"} $rows] ""
+}
+
+# sensors: VPS shift at VTHRM 2.2 V against tt, and mismatch
+set rows {}
+foreach sensor $sensors {
+    foreach temp $pick::corner_temperatures {
+        set typical [vps_at [dict get $transfers [list $sensor tt $temp]] 2.2]
+        set row [list $sensor $temp [format %.3f $typical]]
+        foreach corner {slow fast sf fs} {
+            lappend row [format %+.1f [expr {1000 * ([vps_at [dict get $transfers [list $sensor $corner $temp]] 2.2] - $typical)}]]
+        }
+        lappend row [expr {$temp == $mismatch_temp ? [format %.2f [dict get $sensor_sigma $sensor]] : {}}]
+        lappend rows $row
+    }
+}
+lappend text "Sensors, VPS at VTHRM 2.2 V and its shift against tt (mV), sigma of VPS over $seeds seeds at tt and $mismatch_temp C at VTHRM $mismatch_vthrm V:" "" \
+    [rst_table {Sensor "T (C)" "VPS tt (V)" "ss" "ff" "sf" "fs" "Sigma (mV)"} $rows] ""
+
+# The pair with one corner gain k and a perfect thermal fit: at each corner and temperature
+# the ring's shift of the target VCTRL less k times the sensor's VPS shift, at the VTHRM
+# that the chain plans for that temperature (2.3 V at 27 C, -2.8 mV/K). Returns
+# {k worst where {corner temp error ...}}.
+proc one_gain {name sensor} {
+    global shifts transfers results split_corners
+    set points {}
+    foreach corner $split_corners {
+        set signoff_corner [dict get {ss slow ff fast sf sf fs fs} $corner]
+        foreach temp $pick::corner_temperatures {
+            set vthrm [expr {2.3 - 2.8e-3 * ($temp - 27)}]
+            set moved [expr {1000.0 * ([vps_at [dict get $transfers [list $sensor $signoff_corner $temp]] $vthrm] \
+                - [vps_at [dict get $transfers [list $sensor tt $temp]] $vthrm])}]
+            lappend points [list $signoff_corner $temp [dict get $shifts [list $name whole $corner $temp]] $moved \
+                [lindex [dict get $results [list $name whole $signoff_corner $temp]] 2]]
+        }
+    }
+    set best {}
+    for {set step 50} {$step <= 500} {incr step} {
+        set k [expr {$step / 100.0}]
+        set errors [lmap point $points {
+            lassign $point corner temp need moved sensitivity
+            expr {-$sensitivity * ($k * $moved - $need)}
+        }]
+        lassign [pick::worst $errors] index worst
+        if {$best eq {} || abs($worst) < abs([lindex $best 1])} {
+            set best [list $k $worst [join [lrange [lindex $points $index] 0 1] " "] [concat {*}[lmap point $points error $errors {
+                list [lindex $point 0] [lindex $point 1] $error
+            }]]]
+        }
+    }
+    return $best
+}
+
+# the ring's own keep figures: VCTRL at -40 C, one mode everywhere, current, CPU of a freq run
+foreach name [dict keys $candidates] {
+    set floor Inf
+    set modes yes
+    foreach corner $corner_names {
+        lassign [dict get $results [list $name whole $corner -40]] reached vctrl
+        set floor [expr {min($floor, $reached eq "yes" ? $vctrl : 0.0)}]
+        foreach temp [temperatures $corner] {
+            if {[lindex [dict get $results [list $name whole $corner $temp]] 0] ne "yes"} { set modes no }
+        }
+    }
+    set detail [dict get $details [list $name whole tt 27]]
+    set failing {}
+    if {$floor < $keep_floor} { lappend failing floor }
+    if {$modes ne "yes"} { lappend failing modes }
+    if {[dict get $detail supply] > $keep_current} { lappend failing current }
+    if {$freq_cpu * [dict get $detail cpu] / $std15_cpu > $keep_cpu} { lappend failing cpu }
+    dict set ring_failing $name $failing
+}
+
+# the ring's own sigma, the sensor's through the corner gain and the rest of the chain;
+# about two sigma is the largest of sixteen samples
+proc pair_sigma {name sensor gain} {
+    global ring_sigma sensor_sigma chain_sigma results mismatch_temp
+    set sensitivity [lindex [dict get $results [list $name whole tt $mismatch_temp]] 2]
+    expr {sqrt([dict get $ring_sigma $name] ** 2 + ($sensitivity * $gain * [dict get $sensor_sigma $sensor]) ** 2 \
+        + ($sensitivity * $chain_sigma) ** 2)}
+}
+
+# pairs by one corner gain
+set rows {}
+set best {}
+foreach name [dict keys $candidates] {
+    foreach sensor $sensors {
+        lassign [one_gain $name $sensor] k worst where errors
+        set sigma [pair_sigma $name $sensor $k]
+        set failing [dict get $ring_failing $name]
+        if {abs($worst) > $keep_error} { lappend failing error }
+        if {10.0 - 2.0 * $sigma <= 0} { lappend failing mismatch }
+        dict set gains [list $name $sensor] [list $k $worst $errors]
+        lappend rows [list $name $sensor [format %.2f $k] [format %+.2f $worst] $where [format %.2f $sigma] \
+            [expr {$failing eq {} ? "all met" : [join $failing {, }]}]]
+        if {[dict get $ring_failing $name] eq {} && ($best eq {} || abs($worst) < abs([lindex [dict get $gains $best] 1]))} {
+            set best [list $name $sensor]
+        }
+    }
+}
+lappend text "Pairs by one corner gain k and a perfect thermal fit, at the planned VTHRM (sigma estimated, see the text):" "" \
+    [rst_table {Ring Sensor k "Worst (%)" At "Sigma (%)" "Keep rule without the chain"} $rows] ""
+
+# pairs by the pick, whose chain sets the offset through VR on the VTHRM string
+set rows {}
+set kept {}
+foreach name [dict keys $candidates] {
+    foreach sensor $sensors {
+        foreach limit $vps_limits {
+            set pick [dict get $picks [list $name $sensor $limit]]
+            if {$pick eq {}} {
+                lappend rows [list $name $sensor [format %.2f $limit] none {} {} {} {} {} {} {}]
+                continue
+            }
+            lassign $pick head pick_rows
+            lassign $head thermal offset gain score
+            set figures [pick_figures $pick_rows]
+            set sigma [pair_sigma $name $sensor [expr {1 + $gain}]]
+            foreach row $pick_rows {
+                if {[lindex $row 0] eq "tt" && [lindex $row 1] == $mismatch_temp} { set tt_cold [lindex $row 6] }
+            }
+            set margin [expr {10.0 - abs($tt_cold) - 2.0 * $sigma}]
+            set failing [dict get $ring_failing $name]
+            if {abs([dict get $figures worst]) > $keep_error} { lappend failing error }
+            if {$margin <= 0} { lappend failing mismatch }
+            set keep [expr {$failing eq {} ? "yes" : "no: [join $failing {, }]"}]
+            if {$limit != [lindex $vps_limits end]} { set keep {} }
+            lappend rows [list $name $sensor [format %.2f $limit] [format %+.2f [dict get $figures worst]] [dict get $figures where] \
+                [format %+.2f [dict get $figures typical]] [format %.2f [dict get $figures drift]] [format %.3f [dict get $figures vps]] \
+                [format %.2f [expr {1 + $gain}]] [format %.1f $margin] $keep]
+            dict set pair_figures [list $name $sensor $limit] $figures
+            if {$keep eq "yes" && ($kept eq {} || abs([dict get $figures worst]) < abs([dict get $pair_figures $kept worst]))} {
+                set kept [list $name $sensor $limit]
+            }
+        }
+    }
+}
+lappend text "Pairs by the pick's sweep on each ring's table and each sensor's, at each VPS limit; the keep rule at the planned limit:" "" \
+    [rst_table {Ring Sensor "VPS limit (V)" "Worst (%)" "At" "tt 27 C (%)" "tt drift (%)" "VPS max (V)" "1 + G" "Mismatch margin (%)" "Kept"} $rows] ""
+
+# the kept pair, or the best one by one corner gain, at every corner and temperature
+set shown [expr {$kept ne {} ? $kept : [list {*}$best [lindex $vps_limits end]]}]
+lassign $shown name sensor limit
+lassign [dict get $gains [list $name $sensor]] k worst errors
+set rows {}
+foreach {corner temp error} $errors { lappend rows [list $corner $temp [format %+.2f $error]] }
+lappend text [format "%s pair %s with %s by one corner gain, k = %.2f (tt rows are zero by the perfect thermal fit):" \
+    [expr {$kept ne {} ? "Kept" : "Best"}] $name $sensor $k] "" [rst_table {Corner "T (C)" "Error (%)"} $rows] ""
+set pick [dict get $picks $shown]
+if {$pick ne {}} {
+    lassign $pick head pick_rows
+    lassign $head thermal offset gain score
+    set rows [lmap row $pick_rows {
+        lassign $row corner temp vthrm vps vctrl target error
+        list $corner $temp [format %.3f $vthrm] [format %.3f $vps] [mv $vctrl] [mv $target] [format %+.2f $error]
+    }]
+    lappend text [format "The same pair by the pick at a VPS limit of %.2f V: thermal gain %.3f, offset %.4f V, corner gain %.3f:" \
+        $limit $thermal $offset [expr {1 + $gain}]] "" \
+        [rst_table {Corner "T (C)" "VTHRM (V)" "VPS (V)" "VCTRL (mV)" "Needed (mV)" "Error (%)"} $rows] ""
+}
+
+write_text [file join $root runs rings.rst] [join $text \n]
+puts [join [lrange $text 2 end] \n]
+puts "wrote runs/rings.csv, runs/ring_split.csv, runs/sensors.csv and runs/rings.rst"

@@ -38,12 +38,28 @@ resistor lengths that `make pick` chooses from block simulations at every
 sign-off corner (`scripts/pick_resistors.tcl`, written to the generated
 `spice/rawtick_trim.spice`).
 
-The ring's rail stays at 1.5 V with standard-Vt switches. The three
-candidate rings were run alone at every corner (`make rings`, schematic,
-tables in `doc/design_notes.rst`): lvt switches on 1.5 V and standard
-switches on a 1.8 V rail both jump between two oscillation modes across
-25 MHz (lvt at every point, the 1.8 V rail at every 125 °C point), while
+The ring's rail stays at 1.5 V with standard-Vt switches. A first set of
+candidate rings showed that lvt switches on 1.5 V and standard switches on
+a 1.8 V rail both jump between two oscillation modes across 25 MHz, while
 the standard ring on 1.5 V stays in one mode everywhere.
+
+The drawn ring still misses the corners, because about half of what it
+needs at ss and ff comes from its switches and starving NMOS, which the
+sensor cannot see. `make rings` therefore runs four rings and five sensor
+sizings alone over the corners, splits each ring's corner shift by device
+group, and scores every ring and sensor pair (schematic with a wiring
+estimate, tables in `doc/design_notes.rst`, "Ring and sensor chosen
+together"). The best pair drops the starving pfet in every stage that the
+specification draws. Its ring, fall50, starves only the falling edge,
+through an NMOS copy of a current that one large pfet at VCTRL sets, and
+runs at 50 MHz for a divide-by-two. Every edge then ends at a PMOS
+threshold, so its need over the corners is that of its bias pfet and L 1
+switches (about ±14 mV at ss and ff, −51 to +53 mV at sf and fs, nearly
+flat in temperature), which a sensor with a short M1 follows to within
+2.1 % with one corner gain. The rings with a starving pfet in every stage
+leave 6 % or more that no corner gain removes (std15's NMOS switches and
+rise50's short PMOS switches). The chain as built cannot give that pair
+its fit, so no pair is kept yet and the drawn core is unchanged.
 
 At wake, EN raises ANALOG_EN at once. The regulator brings VREG to 95 % in
 about 1.1 us, and the op-amp's start timer holds VCTRL at VREG, with the ring
@@ -99,7 +115,7 @@ was not verified, is `doc/datasheet.rst`.
 | frequency_sigma (stretch) | ≤ 1 % | 1.66 % | tt, 27 °C, 16 seeds | freq | missed |
 | wake_time | ≤ 10 us | 7.13 us | slow | chip | met |
 | wake_edges | ≤ 10 % | 19.51 % | fast | chip | missed at fast, fs |
-| duty_cycle | ≤ 5 % | 3.42 % | fast | chip | met |
+| duty_cycle | ≤ 5 % | 3.42 % (6.63 % at fs, 125 °C, crossing run, extracted core) | fast, and fs 125 °C at AVDD 3.6 V and DVDD 1.98 V in the crossing run (`scripts/crossings.sh`) | chip | met at the sign-off corners, missed at the fs 125 °C crossing (`duty_crossing_fs_hot` in `signoff/pending`) |
 | vreg_peak | ≤ 1.95 V | 1.518 V | fast | chip | met |
 | reset_clk_low | ≤ 0.1 V | 0.095 uV | fs | chip | met |
 | reset_analog_off | ≤ 0.1 V | 0.42 mV | sf | chip | met |
@@ -197,7 +213,7 @@ with the open items of `signoff/pending`.
 | `make sequencer-bench` | Runs the sequencer bench around the model and the reset test in Icarus, and prints failures, checks and unknown outputs |
 | `make test` | Runs the known-answer tests of the pick, of the clock measurements and of the model bench's fit (what CI runs before sign-off) |
 | `make pick` | Extracts the core, runs the block simulations and the freq bench at every corner, writes `runs/pick.csv` and picks the resistor lengths |
-| `make rings` | Runs the three candidate rings alone over the corners and writes `runs/rings.csv` |
+| `make rings` | Runs the candidate rings and sensors alone over the corners, splits each ring's corner shift by device group, scores every pair with the pick and writes `runs/rings.csv`, `runs/ring_split.csv`, `runs/sensors.csv` and `runs/rings.rst` |
 | `scripts/crossings.sh` | Runs the shortest benches at crossing corners outside CI and writes `runs/crossings.txt` |
 | `make sensor` | Runs the sensor transfer at sf and −40 °C and writes `runs/sensor_sf_-40.csv` |
 | `signoff run signoff/rawtick.toml` | The whole sign-off of the macro |
