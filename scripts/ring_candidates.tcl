@@ -44,7 +44,8 @@ set split_groups {nsw psw pbias nbias all}
 # sensor limits for the pick: today's op-amp input, and the folded cascode's planned range
 set vps_limits [list [expr {$pick::vreg - $pick::vps_headroom}] 1.7]
 
-# search limits: runs of one point, rounds of all points, bracket widths in V
+# search limits: runs of one point, rounds of all points, bracket widths in V, and the
+# slope of ln f per V that a first step assumes (0.7 %/mV)
 set most_runs 20
 set most_rounds 12
 set bracket_width 0.006
@@ -225,7 +226,7 @@ proc deck {template name values} {
 }
 
 # Next VCTRL values of one point, or {} once it is bracketed closely enough
-proc next_controls {results target guess slope} {
+proc next_controls {results target guess} {
     global bracket_width jump_width default_slope
     if {$results eq {}} { return [list $guess [expr {$guess + 0.02}]] }
     set pair [bracket $results $target]
@@ -273,7 +274,7 @@ proc next_controls {results target guess slope} {
     return [list [expr {max(0.0, $centre - 0.003)}] [expr {$centre + 0.003}]]
 }
 
-# Search rounds over a set of points; each point is {key deck-maker guess slope target}.
+# Search rounds over a set of points; each point is {key deck-maker guess target}.
 # Returns a dict from key to its runs.
 proc search {points} {
     global most_runs most_rounds
@@ -283,8 +284,8 @@ proc search {points} {
         set decks {}
         set asked {}
         foreach point $points {
-            lassign $point key maker guess slope target
-            set controls [next_controls [dict get $runs $key] $target $guess $slope]
+            lassign $point key maker guess target
+            set controls [next_controls [dict get $runs $key] $target $guess]
             if {$controls eq {}} continue
             if {[llength [dict get $runs $key]] + [llength $controls] > $most_runs} {
                 error "no bracket for $key within $most_runs runs"
@@ -359,6 +360,16 @@ proc target_of {name} {
     expr {$pick::target * [dict get $candidates $name divide]}
 }
 
+# Searches the points and keeps the target point of each in results
+proc settle {points} {
+    global results
+    set runs [search $points]
+    foreach key [dict keys $runs] {
+        dict set results $key [found [dict get $runs $key] [target_of [lindex $key 0]]]
+    }
+    return $runs
+}
+
 # whole corners, every sign-off corner with its own passives
 puts "whole corners"
 set points {}
@@ -368,14 +379,11 @@ foreach name [dict keys $candidates] {
             set guess [expr {max(0.0, [dict get $candidates $name guess] + ($temp - 27) * [dict get $candidates $name slope])}]
             lappend points [list [list $name whole $corner $temp] \
                 [list ring_deck $name [dict get $netlist_paths $name] [dict get $headers $corner] {} $temp ${name}_${corner}_$temp] \
-                $guess 0 [target_of $name]]
+                $guess [target_of $name]]
         }
     }
 }
-set runs [search $points]
-foreach key [dict keys $runs] {
-    dict set results $key [found [dict get $runs $key] [target_of [lindex $key 0]]]
-}
+set runs [settle $points]
 
 # split: one group at a time, or all of them, on the corner's copies in a tt deck,
 # searched from the tt point at the same temperature
@@ -391,15 +399,12 @@ foreach name [dict keys $candidates] {
                 lassign [dict get $results [list $name whole tt $temp]] reached guess
                 lappend points [list [list $name $group $corner $temp] \
                     [list ring_deck $name $netlist [dict get $headers tt] $models $temp ${name}_${group}_${corner}_$temp] \
-                    $guess 0 [target_of $name]]
+                    $guess [target_of $name]]
             }
         }
     }
 }
-set split_runs [search $points]
-foreach key [dict keys $split_runs] {
-    dict set results $key [found [dict get $split_runs $key] [target_of [lindex $key 0]]]
-}
+set split_runs [settle $points]
 
 # final runs at the target point of every whole corner
 puts "final runs"
