@@ -1072,9 +1072,10 @@ fs      125    537.3       0.748     yes     50.02    50.1      0.751 / 0.200
 
 ratio50 draws 15.26 uA from VREG at tt and 27 C. Its final ring run took 4.82 s of transient CPU, 1.10 times std15's, so a freq run is estimated at 49 s. Over 16 seeds at tt and -40 C its own devices give a sigma of 0.68 % at a fixed VCTRL.
 
-Every candidate runs in one mode at every point. fall50 needs 199 to 586 mV of VCTRL, 199 mV at sf and -40 C, where std15 never
-reaches 25 MHz. Its starving NMOS is in saturation at the end of its starved
-edge at every point, with VDS 1.5 to 2.9 times VDSAT (0.163 / 0.086 V at sf
+No candidate jumps between modes at any point, and std15 alone never
+reaches 25 MHz at sf and -40 C. fall50 needs 199 to 586 mV of VCTRL, 199 mV
+at sf and -40 C. Its starving NMOS is in saturation when n1 crosses mid-rail
+on its starved edge at every point, with VDS 1.5 to 2.9 times VDSAT (0.163 / 0.086 V at sf
 and -40 C), which the short, wide device and its 4:1 diode give. rise50's
 starving pfet is saturated too, but its drain holds more charge than the
 ring node, so each rising edge opens with a charge dump and its duty is 65
@@ -1323,8 +1324,8 @@ coefficient at fixed VTHRM (about 1.8 mV/K for s1w) is more than the ring's
 1.7 mV/K, and no thermal gain brings it back inside the sensor table and the
 1.7 V limit: the tt drift comes out at 148 % and the worst point at 150 %.
 Under today's 1.4 V limit no point of the grid is left at all. Only std15
-with today's sensor, at 18.9 %, is scored by the pick at all well, because
-today's sensor has the large VSG that today's chain needs.
+with today's sensor fares well under the pick (18.9 %), because today's
+sensor has the large VSG (about 0.93 V at 27 C) that today's chain needs.
 
 By the keep rule, scored with the pick at the planned 1.7 V, no pair is
 kept. The best pair is fall50 with s1w. It meets every part of the rule but
@@ -1380,8 +1381,8 @@ Pick coarse grid on a sensitive ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pick's first sweeps of the new rings chose points 250 % off at tt and
-27 C. One step of the coarse offset grid (25 mV) moves VCTRL by several
-tens of millivolts, and at 0.75 %/mV no coarse point landed inside the tt
+27 C. One step of the coarse offset grid (25 mV) moves VCTRL by 10 to
+25 mV, and at 0.75 %/mV no coarse point landed inside the tt
 band, so every point scored the same flat penalty and the finer grids only
 searched around an arbitrary one. The sweep now adds, for every thermal gain
 and G of the coarse grid, the offset that puts tt and 27 C on target (found
@@ -1411,7 +1412,8 @@ with one corner gain of 1.59 and a perfect thermal fit, the worst point is
 
 - A chain that sets the level of VCTRL apart from its corner gain. One way
   is to take MBP's source and well from VTHRM instead of VREG. MBP's VSG is
-  then (1 + G) VSG(M1) - G (VTHRM - VR), VREG drops out of it, and the
+  then (1 + G) VSG(M1) - G (VTHRM - VR), VREG no longer enters it
+  directly, and the
   same fit needs VR of 2.30 to 2.34 V over temperature (hand calculation
   from the tables above, not run). MBP's VSD then reaches roughly 1.9 V
   when cold (VTHRM near 2.5 V over VBN, an estimate), at the 1.8 V devices'

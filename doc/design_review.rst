@@ -352,7 +352,8 @@ Findings
      - serious
      - The starving NMOS of the falling-edge ring is short and wide
        (W 24 um, L 2 um in 4 fingers, 4:1 against a one-finger diode) and
-       saturated at the end of its starved edge in the candidate runs. The
+       saturated when its output crosses mid-rail on its starved edge, at
+       every point of the candidate runs (VDS 1.5 to 2.9 times VDSAT). The
        divide-by-two takes out the duty of its ring nodes.
      - Candidate tables of ``make rings``.
 
