@@ -378,7 +378,7 @@ below it. No VCTRL gives 25 MHz there, and the slope is noisy. A row marked
 that the decks set with ``.ic`` was run, so we have not looked for
 hysteresis between the modes.
 
-std15, make rings (schematic):
+std15, first version of make rings (schematic):
 
 ======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
 Corner  T (C)  VCTRL25 (mV)  Sens. (%/mV)  25 MHz  f run (MHz)  P VSD / VDSAT (V)  N VDS / VDSAT (V)  Window (V)  Duty (%)
@@ -400,7 +400,7 @@ fs      27     219.2         0.466         yes     25.00        0.170 / 0.267   
 fs      125    394.0         0.439         yes     25.01        0.227 / 0.257      0.203 / 0.165      0.635       46.7
 ======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
 
-lvt15, make rings (schematic):
+lvt15, first version of make rings (schematic):
 
 ======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
 Corner  T (C)  VCTRL25 (mV)  Sens. (%/mV)  25 MHz  f run (MHz)  P VSD / VDSAT (V)  N VDS / VDSAT (V)  Window (V)  Duty (%)
@@ -422,7 +422,7 @@ fs      27     60.5          -0.018        jump    164.97       0.377 / 0.393   
 fs      125    0.0           0.000         no      0.00         --                 --                 >= 1.093    --
 ======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
 
-std18, make rings (schematic):
+std18, first version of make rings (schematic):
 
 ======  =====  ============  ============  ======  ===========  =================  =================  ==========  ========
 Corner  T (C)  VCTRL25 (mV)  Sens. (%/mV)  25 MHz  f run (MHz)  P VSD / VDSAT (V)  N VDS / VDSAT (V)  Window (V)  Duty (%)
