@@ -57,8 +57,9 @@ threshold, so its need over the corners is that of its bias pfet and L 1
 switches (about ±14 mV at ss and ff, −51 to +53 mV at sf and fs, nearly
 flat in temperature), which a sensor with a short M1 follows to within
 2.1 % with one corner gain. The rings with a starving pfet in every stage
-leave 6 % or more that no corner gain removes (std15's NMOS switches and
-rise50's short PMOS switches). The chain as built cannot give that pair
+leave 6 % or more that no corner gain removes: std15 keeps an unsensed share
+at fast and fs when hot, and rise50's short PMOS switches reverse their
+share when hot. The chain as built cannot give that pair
 its fit, so no pair is kept yet and the drawn core is unchanged.
 
 At wake, EN raises ANALOG_EN at once. The regulator brings VREG to 95 % in
