@@ -915,7 +915,7 @@ rise50    Rising edge starved by a pfet in every stage (W 10 L 14, 2 fingers),
 ratio50   Our own: a PMOS switch (W 0.84 L 0.15) against a constant sink
           copied 1:1 from the PMOS-set current (MBP W 30 L 14, sinks W 4 L 10
           in 2 fingers), so both trip points are PMOS thresholds and no NMOS
-          switches. An output inverter squares RING. 50 MHz for a
+          switches in the ring. An output inverter squares RING. 50 MHz for a
           divide-by-two.
 ========  =====================================================================
 
@@ -1229,6 +1229,9 @@ the corner gain, and 2.55 mV at VSG for the rest of the chain from the
 mismatch budget above (the regulator's 2.3 mV included), each through the
 ring's sensitivity at tt and -40 C. The mismatch margin is 10 % less the
 pick's tt error at -40 C and twice the sigma, about the largest of 16 samples.
+The one-gain table's keep column takes the tt error as zero there, as its
+thermal fit does, and the chain's 2.55 mV were worked at today's corner gain
+of 2.26, so at another gain they are a rough figure.
 
 Pairs by one corner gain k and a perfect thermal fit, at the planned VTHRM (sigma estimated, see the text):
 
