@@ -50,17 +50,20 @@ READY     output     DVDD            High while CLK runs
 Operating conditions
 --------------------
 
-==============================  ===================================================
-Condition                       Range
-==============================  ===================================================
-AVDD                            3.0 to 3.6 V
-DVDD                            1.62 to 1.98 V
-VREF                            1.2 V, through 10 kΩ in every bench
-Junction temperature            −40 to 125 °C
-CLK load                        one sky130_fd_sc_hd__clkbuf_4 and 50 fF
-READY load                      20 fF
-EN and RST_N edges              driven from DVDD through 1 kΩ, 1 ns edges in the benches
-==============================  ===================================================
+====================  ==============================================================================
+Condition             Range
+====================  ==============================================================================
+AVDD                  3.0 to 3.6 V, steady while CLK is used; the frequency rows do not hold through
+                      AVDD steps
+DVDD                  1.62 to 1.98 V
+VREF                  1.2 V from an accurate reference (through 10 kΩ in every bench). The frequency
+                      rows hold at 1.2 V, and an error in VREF moves the clock by several times as
+                      much, in per cent.
+Junction temperature  −40 to 125 °C
+CLK load              one sky130_fd_sc_hd__clkbuf_4 and 50 fF
+READY load            20 fF
+EN and RST_N edges    driven from DVDD through 1 kΩ, 1 ns edges in the benches
+====================  ==============================================================================
 
 The corners of the sign-off are tt (27 °C, AVDD 3.3 V, DVDD 1.8 V), slow (ss,
 −40 °C, 3.0 V, 1.62 V, high R and C), fast (ff, 125 °C, 3.6 V, 1.98 V, low R
@@ -113,7 +116,8 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
    * - Gated edges after READY
      - every corner, every gated cycle
      - within ±10 % of 25 MHz
-     - 19.51 % (fast), 13.31 % (fs), **missed** at fast and fs
+     - 19.51 % (fast), 13.31 % (fs), **missed** at fast and fs, and at tt at
+       −40 °C in the first cycles after READY
      - chip, extracted core
    * - Duty cycle at CLK
      - every corner, into clkbuf_4 and 50 fF
@@ -181,7 +185,7 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
      - setup 24.19 ns (slow), hold 0.150 ns (fast), met
      - flow, routed sequencer with its SPEF
    * - VREG peak (project)
-     - every wake, every corner
+     - every wake from EN with the supplies in range, every corner
      - ≤ 1.95 V
      - 1.518 V (fast), met
      - chip, extracted core
@@ -228,10 +232,12 @@ Start-up and power-down
 
 Rules for the integrator:
 
-* Pulse RST_N low once after AVDD and DVDD have ramped. The sequencer's flops
-  start unknown, and until they are reset ANALOG_EN may hold the analog on.
-  The Icarus reset test shows every output known after the pulse, with EN
-  high or low and CLK_RAW idle or running.
+* Hold EN and RST_N low while AVDD and DVDD ramp, and release RST_N once both
+  are in range. With EN high during a fast AVDD ramp, VREG follows AVDD above
+  the 1.8 V devices' 1.95 V rating. The sequencer's flops start unknown, and
+  until they are reset ANALOG_EN may hold the analog on. The Icarus reset
+  test shows every output known after reset, with EN high or low and CLK_RAW
+  idle or running.
 * Raise EN only while VREF is valid. Without VREF the ring never runs, the
   sequencer never counts, and the analog stays on after EN falls until RST_N
   is pulsed (design review R10).
@@ -418,10 +424,11 @@ The following have not been checked by any run, or only partly:
   sign-off were run only by ``scripts/crossings.sh``, outside CI. At fs,
   125 °C, AVDD 3.6 V and DVDD 1.98 V the duty cycle is 6.63 % from 50 %,
   outside its 5 % limit.
-* Every bench starts with AVDD and DVDD at their values. Supply ramps, supply
-  noise and the rejection of it, and VREF values other than 1.2 V were not
-  simulated. EN raised without a valid VREF was analysed only as the rule
-  above.
+* Every bench runs with AVDD and DVDD steady and VREF at 1.2 V. With EN high,
+  a fast AVDD ramp takes VREG above the 1.8 V devices' 1.95 V rating. A step
+  of AVDD while CLK runs moves single CLK periods out of the ±10 % band, and
+  no row bounds the supply rejection. EN raised without a valid VREF was
+  analysed only as the rule above.
 * Period jitter is an estimate. ngspice has no periodic noise analysis and
   its devices are silent in transient, so the bench integrates ``.noise`` of
   VCTRL, VREG and the ring's bias node VBN, with the ring parked, from 1 kHz

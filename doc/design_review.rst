@@ -8,7 +8,7 @@ what the design does about it and the test or run that covers it. A second
 review of the plan added cases S1 to S3, and a review of the first circuit
 as run at every corner added C1, C2 and H1 to H5. A review of the drawn core
 and the model then added D1 to D10, and a review of the revised ring plan
-added E1 to E5 and F1 to F3 (D5, D6, D8 to D10 and F3 are left to later
+added E1 to E5 and F1 to F3 (D5, D6, D8, D9 and F3 are left to later
 work and have no row here). Runs named ``signoff sim``
 are from the schematic; ``signoff run`` is the whole sign-off in CI.
 
@@ -282,6 +282,13 @@ Findings
      - The row was removed from signoff/pending. The README and the
        datasheet name the leaves that run extracted (only rawtick_core).
      - signoff/pending.
+   * - D10
+     - A fast AVDD ramp with EN high takes VREG above the 1.8 V devices'
+       1.95 V rating.
+     - serious
+     - None in the circuit; the datasheet requires EN and RST_N low while
+       the supplies ramp.
+     - Not simulated.
    * - E1
      - A ring that starves only its rising edge ends each starved edge at
        the next NMOS switch's turn-on level, an NMOS threshold that the

@@ -115,7 +115,7 @@ was not verified, is `doc/datasheet.rst`.
 | frequency_corners_tight (stretch) | 23.5 to 26.5 MHz | 20.78 to 29.60 MHz | as above | freq | missed at slow 27 and 125 °C, fast, sf −40 °C, fs −40 °C |
 | frequency_sigma (stretch) | ≤ 1 % | 1.66 % | tt, 27 °C, 16 seeds | freq | missed |
 | wake_time | ≤ 10 us | 7.13 us | slow | chip | met |
-| wake_edges | ≤ 10 % | 19.51 % | fast | chip | missed at fast, fs |
+| wake_edges | ≤ 10 % | 19.51 % | fast | chip | missed at fast and fs, and at tt at −40 °C in the first cycles after READY |
 | duty_cycle | ≤ 5 % | 3.42 % (6.63 % at fs, 125 °C, crossing run, extracted core) | fast, and fs 125 °C at AVDD 3.6 V and DVDD 1.98 V in the crossing run (`scripts/crossings.sh`) | chip | met at the sign-off corners, missed at the fs 125 °C crossing (`duty_crossing_fs_hot` in `signoff/pending`) |
 | vreg_peak | ≤ 1.95 V | 1.518 V | fast | chip | met |
 | reset_clk_low | ≤ 0.1 V | 0.095 uV | fs | chip | met |
@@ -172,9 +172,9 @@ bench), which is the spread the compensation removes.
 | AVDD | supply | 3.0 to 3.6 V | Regulator and ctat buffer |
 | DVDD | supply | 1.62 to 1.98 V | Shifter output, gate, sequencer |
 | VSS | ground | | Common ground |
-| VREF | input | 1.2 V | Regulator reference, driven through 10 kOhm in the benches |
+| VREF | input | 1.2 V | Regulator reference: 1.2 V from an accurate reference; the frequency rows hold at 1.2 V. Driven through 10 kOhm in the benches |
 | EN | input | DVDD | Asynchronous enable. Assert it only while VREF is valid |
-| RST_N | input | DVDD | Asynchronous reset, active low. Required once after the supplies ramp |
+| RST_N | input | DVDD | Asynchronous reset, active low. Held low, with EN, while the supplies ramp |
 | CLK | output | DVDD | Gated clock, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 | READY | output | DVDD | High while CLK runs |
 
