@@ -7,17 +7,18 @@
 * schedule: a wake from rest; a re-enable 20 ns after it, while the analog is still on;
 * 400 ns off, so the analog goes off, then a dropout of 1.5 us that ends before the ring
 * starts; 200 ns off and a full wake; 5 us off and a last wake, which ends in a reset
-* during a CLK high pulse. Full wakes hold EN long enough that a late READY is measured.
+* during a CLK high pulse. Full wakes hold EN for 11 us, so a READY up to 1 us past the
+* wake_time limit of 10 us is measured.
 .param t_wake1 = 0.3u
-.param t_off1 = {t_wake1 + 14u}
+.param t_off1 = {t_wake1 + 11u}
 .param t_wake2 = {t_off1 + 20n}
-.param t_off2 = {t_wake2 + 12u}
+.param t_off2 = {t_wake2 + 11u}
 .param t_wake3 = {t_off2 + 400n}
 .param t_off3 = {t_wake3 + 1.5u}
 .param t_wake4 = {t_off3 + 200n}
-.param t_off4 = {t_wake4 + 14u}
+.param t_off4 = {t_wake4 + 11u}
 .param t_wake5 = {t_off4 + 5u}
-.param t_reset = {t_wake5 + 13.5u}
+.param t_reset = {t_wake5 + 11u}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -56,7 +57,10 @@ cready ready 0 20f
 .control
 set num_threads=1
 save clk ready en rst_n dvdd xchip.xanalog.vreg xchip.xanalog.vctrl xchip.clk_raw xchip.analog_en xchip.xanalog.enl
-tran 0.2n 62.4u
+* the ring's edges get short steps from truncation error control; a 0.5 ns cap between
+* them takes 30 % less CPU than 0.2 ns and lies nearer a run with tight tolerances
+* (doc/design_notes.rst, Chip bench near its time-out)
+tran 0.5n 52.9u
 
 let threshold = v(dvdd)[0] / 2
 let nominal = 25e6

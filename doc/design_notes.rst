@@ -186,6 +186,69 @@ iteration took about 6 ms against under 1 ms with d_cosim. Limiting the step to
 run to about four minutes. Truncation error control still gives the ring's
 edges short steps, and the figures are averages over microseconds.
 
+Chip bench near its time-out
+----------------------------
+
+A CI run stopped with the chip bench unfinished at fast after its 30-minute
+time-out. In an earlier CI run on the same commit, the five corners had
+taken 24 to 28 minutes while the other benches shared the 8 cores. The bench
+ran 62.4 us with the step capped at 0.2 ns: 1255 s of CPU at tt alone (plain
+ngspice run without the sign-off's ``.spiceinit``, 389,491 accepted steps),
+nearly all of it while the ring runs. Full wakes now hold EN for 11 us
+instead of 12 to 14 us, which still measures a READY up to 1 us past the
+wake_time limit, the run ends at 52.9 us, and the step is capped at 0.5 ns.
+At tt, with the ``.spiceinit``, the new schedule takes 771 s of CPU, against
+1096 s with the 0.2 ns cap. A 1 ns cap gave no gain over 0.5 ns (949 against
+928 s over 62.4 us, without the ``.spiceinit``), because more steps were
+rejected at the ring's edges.
+
+With ngspice's default tolerances each ring period carries a numerical error
+that grows with the number of steps. The first wake at tt, to 11.3 us with
+120 gated cycles, with four settings (plain ngspice runs of the tt deck that
+``signoff sim`` writes for this bench, with its ``.spiceinit``; tight is
+reltol 1e-4, vntol 0.1 uV, abstol 0.1 pA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap, tolerances
+     - CPU
+     - Mean frequency error
+     - Period sigma
+     - Largest frequency error
+     - Largest duty error
+   * - 0.2 ns, default
+     - 224 s
+     - 2.13 %
+     - 25.6 ps
+     - 2.44 %
+     - 2.81 %
+   * - 0.5 ns, default
+     - 168 s
+     - 2.00 %
+     - 13.8 ps
+     - 2.11 %
+     - 2.76 %
+   * - 0.2 ns, tight
+     - 377 s
+     - 1.76 %
+     - 2.4 ps
+     - 1.77 %
+     - 2.61 %
+   * - 0.5 ns, tight
+     - 312 s
+     - 1.78 %
+     - 2.3 ps
+     - 1.80 %
+     - 2.61 %
+
+The 0.5 ns cap lies nearer the tight runs than 0.2 ns does. The tight
+tolerances would double the bench's CPU and are not used. Over the whole new
+schedule at tt, wake_edges reads 2.15 % against 2.62 % with the 0.2 ns cap,
+duty_cycle 2.77 % against 2.93 %, and wake_time and vreg_peak stay at
+6.251 us and 1.5027 V. The freq, drift and frozen benches keep the default
+tolerances with a 0.15 ns cap and were not run with tight ones.
+
 Pick and bench disagree by 0.35 %
 ---------------------------------
 
