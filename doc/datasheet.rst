@@ -116,13 +116,13 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
    * - Gated edges after READY
      - every corner, every gated cycle
      - within ±10 % of 25 MHz
-     - 19.51 % (fast), 13.31 % (fs), **missed** at fast and fs, and at tt at
+     - 18.94 % (fast), 13.06 % (fs), **missed** at fast and fs, and at tt at
        −40 °C in the first cycles after READY
      - chip, extracted core
    * - Duty cycle at CLK
      - every corner, into clkbuf_4 and 50 fF
      - 45 to 55 %
-     - 3.42 % from 50 % (fast), met
+     - 3.68 % from 50 % (fast), met
      - chip, extracted core
    * - Active current, AVDD plus DVDD
      - tt, CLK running
@@ -187,17 +187,17 @@ as sky130_fd_sc_hd transistors. Stretch rows gate nothing.
    * - VREG peak (project)
      - every wake from EN with the supplies in range, every corner
      - ≤ 1.95 V
-     - 1.518 V (fast), met
+     - 1.517 V (fast), met
      - chip, extracted core
    * - CLK after reset in a high pulse (project)
      - every corner
      - ≤ 0.1 V
-     - 0.095 uV (fs), met
+     - 0.39 uV (fast), met
      - chip, extracted core
    * - VREG after reset in a high pulse (project)
      - every corner
      - ≤ 0.1 V
-     - 0.42 mV (sf), met
+     - 0.44 mV (sf), met
      - chip, extracted core
    * - Held VCTRL (project)
      - tt

@@ -246,8 +246,18 @@ The 0.5 ns cap lies nearer the tight runs than 0.2 ns does. The tight
 tolerances would double the bench's CPU and are not used. Over the whole new
 schedule at tt, wake_edges reads 2.15 % against 2.62 % with the 0.2 ns cap,
 duty_cycle 2.77 % against 2.93 %, and wake_time and vreg_peak stay at
-6.251 us and 1.5027 V. The freq, drift and frozen benches keep the default
-tolerances with a 0.15 ns cap and were not run with tight ones.
+6.251 us and 1.5027 V. Over the five corners, the CI runs before and after
+the change give wake_edges 19.51 and 18.94 % at fast and 13.31 and 13.06 % at
+fs, duty_cycle 3.42 and 3.68 % at fast, wake_time 7.13 us at slow in both, and
+vreg_peak 1.518 and 1.517 V at fast. The freq, drift and frozen benches keep
+the default tolerances with a 0.15 ns cap and were not run with tight ones.
+The crossing runs (``runs/crossings.txt``) were made with the earlier bench
+and were not rerun.
+
+In the CI run after the change, with the machine loaded, the chip bench took
+16 to 20 minutes a corner, but the drift bench took 12.7 of its 15 minutes,
+the model bench 8.3 of 10 and the flow 4.0 of 5. Each bench's time-out in
+``signoff/rawtick.toml`` is now about twice its longest run there.
 
 Pick and bench disagree by 0.35 %
 ---------------------------------

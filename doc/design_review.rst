@@ -131,7 +131,8 @@ Findings
        at a time.
      - CI wall time printed by .ci/run on a clean clone, with the model,
        jitter, sequencer and flow benches and the extracted core's
-       sign-off, under the 30 minute limit on 8 cores.
+       sign-off: 3248 s on 8 cores with the machine loaded, over the
+       30 minute aim (the run after the chip bench's 0.5 ns step cap).
    * - S1
      - At a disable ANALOG_EN falls while CLK_RAW is high and the clamp's
        latch is shut. If the ring stops first, CLK_RAW never falls, the
