@@ -58,7 +58,7 @@ cready ready 0 20f
 set num_threads=1
 save clk ready en rst_n dvdd xchip.xanalog.vreg xchip.xanalog.vctrl xchip.clk_raw xchip.analog_en xchip.xanalog.enl
 * the ring's edges get short steps from truncation error control; a 0.5 ns cap between
-* them takes 30 % less CPU than 0.2 ns and lies nearer a run with tight tolerances
+* them takes 30 % less CPU than 0.2 ns and, at tt, lies nearer a run with tight tolerances
 * (doc/design_notes.rst, Chip bench near its time-out)
 tran 0.5n 52.9u
 

@@ -422,7 +422,7 @@ The following have not been checked by any run, or only partly:
   their limits, as listed above. The mismatch run covers tt only.
 * Corners that cross process, supply and temperature beyond the five of the
   sign-off were run only by ``scripts/crossings.sh``, outside CI. At fs,
-  125 °C, AVDD 3.6 V and DVDD 1.98 V the duty cycle is 6.63 % from 50 %,
+  125 °C, AVDD 3.6 V and DVDD 1.98 V the duty cycle is 5.93 % from 50 %,
   outside its 5 % limit.
 * Every bench runs with AVDD and DVDD steady and VREF at 1.2 V. With EN high,
   a fast AVDD ramp takes VREG above the 1.8 V devices' 1.95 V rating. A step

@@ -189,8 +189,8 @@ edges short steps, and the figures are averages over microseconds.
 Chip bench near its time-out
 ----------------------------
 
-A CI run stopped with the chip bench unfinished at fast after its 30-minute
-time-out. In an earlier CI run on the same commit, the five corners had
+A CI run stopped with the chip bench unfinished at two of its five corners,
+fast among them, after its 30-minute time-out. In an earlier CI run on the same commit, the five corners had
 taken 24 to 28 minutes while the other benches shared the 8 cores. The bench
 ran 62.4 us with the step capped at 0.2 ns: 1255 s of CPU at tt alone (plain
 ngspice run without the sign-off's ``.spiceinit``, 389,491 accepted steps),
@@ -242,21 +242,23 @@ reltol 1e-4, vntol 0.1 uV, abstol 0.1 pA):
      - 1.80 %
      - 2.61 %
 
-The 0.5 ns cap lies nearer the tight runs than 0.2 ns does. The tight
+At tt the 0.5 ns cap lies nearer the tight runs than 0.2 ns does. The tight
 tolerances would double the bench's CPU and are not used. Over the whole new
 schedule at tt, wake_edges reads 2.15 % against 2.62 % with the 0.2 ns cap,
 duty_cycle 2.77 % against 2.93 %, and wake_time and vreg_peak stay at
 6.251 us and 1.5027 V. Over the five corners, the CI runs before and after
 the change give wake_edges 19.51 and 18.94 % at fast and 13.31 and 13.06 % at
 fs, duty_cycle 3.42 and 3.68 % at fast, wake_time 7.13 us at slow in both, and
-vreg_peak 1.518 and 1.517 V at fast. The freq, drift and frozen benches keep
-the default tolerances with a 0.15 ns cap and were not run with tight ones.
-The crossing runs (``runs/crossings.txt``) were made with the earlier bench
-and were not rerun.
+vreg_peak 1.518 and 1.517 V at fast. No tight run was made at another corner,
+so nothing shows whether the fast duty error of 3.68 % is nearer the converged
+figure than 3.42 %. The freq, drift and frozen benches keep the default
+tolerances with a 0.15 ns cap and were not run with tight ones. Of the
+crossing runs, only the chip bench at fs and 125 C was rerun (Crossing runs,
+below).
 
 In the CI run after the change, with the machine loaded, the chip bench took
 16 to 20 minutes a corner, but the drift bench took 12.7 of its 15 minutes,
-the model bench 8.3 of 10 and the flow 4.0 of 5. Each bench's time-out in
+the model bench 8.5 of 10 and the flow 4.0 of 5. Each bench's time-out in
 ``signoff/rawtick.toml`` is now about twice its longest run there.
 
 Pick and bench disagree by 0.35 %
@@ -901,7 +903,11 @@ gets, as the fast corner does in the sign-off, and that miss is
 frequency_corners'. The chip bench gives the duty where the ring nodes sit
 furthest from 50 % (design review H5). At sf and 125 C (a sign-off corner)
 the duty error is 0.84 %, and at fs and 125 C it is 6.63 %, over the 5 % of
-duty_cycle, with a wake of 7.0 us and a gated error of 6.4 %. That case is
+duty_cycle, with a wake of 7.0 us and a gated error of 6.4 %. The chip bench
+with 11 us wakes and a 0.5 ns step cap gives 5.93 %, a wake of 7.0 us and a
+gated error of 5.04 % at fs and 125 C (one ``signoff sim`` run with the
+crossing configuration; ``runs/crossings.txt`` still holds the earlier
+bench's figures). That case is
 listed in ``signoff/pending`` (duty_crossing_fs_hot) until the shifter is
 squared for it.
 

@@ -224,8 +224,8 @@ Findings
      - With an overlap window the ring nodes sit near 51 % at sf and 49 %
        at fs at 125 C, against a duty error already at 3.5 to 4.0 %.
      - minor
-     - Duty is read at sf and fs at 125 C in the crossing runs: 0.84 % at
-       sf, 6.63 % at fs, which misses and is listed.
+     - Duty is read at sf and fs at 125 C: 0.99 % at sf (CI sign-off run)
+       and 5.93 % at fs (crossing corner), which misses and is listed.
      - duty_cycle; crossing runs in the design notes; signoff/pending.
    * - D1
      - The fast corner runs at 27.9 to 29.6 MHz at every temperature (CI,
@@ -266,8 +266,8 @@ Findings
        core once the kept pair is drawn.
      - drift (in signoff/pending).
    * - D4
-     - At fs, 125 C, AVDD 3.6 V and DVDD 1.98 V the duty error is 6.63 %
-       (crossing run, extracted core), inside the operating range, while
+     - At fs, 125 C, AVDD 3.6 V and DVDD 1.98 V the duty error is 5.93 %
+       (crossing corner, extracted core), inside the operating range, while
        the README showed duty_cycle as met.
      - serious
      - Not fixed yet. The case is listed as duty_crossing_fs_hot in

@@ -116,7 +116,7 @@ was not verified, is `doc/datasheet.rst`.
 | frequency_sigma (stretch) | ≤ 1 % | 1.66 % | tt, 27 °C, 16 seeds | freq | missed |
 | wake_time | ≤ 10 us | 7.13 us | slow | chip | met |
 | wake_edges | ≤ 10 % | 18.94 % | fast | chip | missed at fast and fs, and at tt at −40 °C in the first cycles after READY |
-| duty_cycle | ≤ 5 % | 3.68 % (6.63 % at fs, 125 °C, crossing run, extracted core) | fast, and fs 125 °C at AVDD 3.6 V and DVDD 1.98 V in the crossing run (`scripts/crossings.sh`) | chip | met at the sign-off corners, missed at the fs 125 °C crossing (`duty_crossing_fs_hot` in `signoff/pending`) |
+| duty_cycle | ≤ 5 % | 3.68 % (5.93 % at fs, 125 °C, crossing corner, extracted core) | fast, and fs 125 °C at AVDD 3.6 V and DVDD 1.98 V at the crossing corner of `scripts/crossings.sh` | chip | met at the sign-off corners, missed at the fs 125 °C crossing (`duty_crossing_fs_hot` in `signoff/pending`) |
 | vreg_peak | ≤ 1.95 V | 1.517 V | fast | chip | met |
 | reset_clk_low | ≤ 0.1 V | 0.39 uV | fast | chip | met |
 | reset_analog_off | ≤ 0.1 V | 0.44 mV | sf | chip | met |
